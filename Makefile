@@ -1,14 +1,15 @@
 # GAMUX build and checks
 
 CELLS := gamux_ctrl gamux_mux4 gamux_ccii gamux_rarray gamux_bias
+DRAWN := gamux_ccii gamux_rarray
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK ?= sky130A
 export PDK
-TOOLS := xschem ngspice tclsh signoff
+TOOLS := xschem ngspice tclsh magic signoff
 BUILD := build
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlist tools test channel check table clean
+.PHONY: all netlist layout tools test channel check table clean
 all: netlist
 
 # Check the kit and the tools
@@ -29,6 +30,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | tools
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(BUILD)/xschem -N $*.spice xschem/$*.sch > $(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* (see $(BUILD)/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# Draw the core cells with Magic; each script writes its .mag and GDS into build/layout
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl | tools
+	@mkdir -p $(BUILD)/layout
+	@echo "draw $*"
+	@rm -f $@
+	@cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  $(CURDIR)/layout/$*.tcl > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "error: Magic wrote no $@ (see $(BUILD)/layout/$*.log)"; exit 1; }
 
 # Test the bench measurements
 test: | tools

@@ -504,26 +504,6 @@ C {lab_pin.sym} 3360 1850 0 1 {name=l197 lab=fn2}
 C {lab_pin.sym} 3340 1820 0 0 {name=l198 lab=vss}
 T {RCN res_high_po_0p35 L 4.6 um} 3230 1870 0 0 0.25 0.25 {}
 T {5 kohm, lead zero for the 2 pF buffer load} 3230 1892 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 1040 0 0 {name=DPWF model=diode_pw2nd_05v5 area=24 perim=20 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"}
-C {lab_pin.sym} 2800 1070 0 1 {name=l199 lab=gn}
-C {lab_pin.sym} 2800 1010 0 1 {name=l200 lab=vdd}
-T {DPWF area 24 um2 perim 20 um} 2670 1090 0 0 0.25 0.25 {}
-T {p-well of MNF to deep n-well} 2670 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 1300 0 0 {name=DPWF2 model=diode_pw2nd_05v5 area=24 perim=20 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"}
-C {lab_pin.sym} 2800 1330 0 1 {name=l201 lab=ml}
-C {lab_pin.sym} 2800 1270 0 1 {name=l202 lab=vdd}
-T {DPWF2 area 24 um2 perim 20 um} 2670 1350 0 0 0.25 0.25 {}
-T {p-well of MNF2 to deep n-well} 2670 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 1560 0 0 {name=DPWR model=diode_pw2nd_05v5 area=24 perim=20 spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"}
-C {lab_pin.sym} 2800 1590 0 1 {name=l203 lab=nr}
-C {lab_pin.sym} 2800 1530 0 1 {name=l204 lab=vdd}
-T {DPWR area 24 um2 perim 20 um} 2670 1610 0 0 0.25 0.25 {}
-T {p-well of MNR2 to deep n-well} 2670 1632 0 0 0.2 0.2 {}
-T {rs_int=0 as in the kit's own ESD diode wrappers.
-The default sub-ohm series resistance stalls ngspice transients.} 2670 2320 0 0 0.2 0.2 {}
 C {capa.sym} 2800 1820 0 0 {name=CWGP m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2800 1790 0 1 {name=l205 lab=gp}
 C {lab_pin.sym} 2800 1850 0 1 {name=l206 lab=vss}
