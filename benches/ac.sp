@@ -18,23 +18,29 @@ xbench s0 s1 s2 s3 d_sel0 d_sel1 d_gain0 d_gain1 out vdd 0 gamux_harness
 save out
 set wr_singlescale
 
-* Sweep each gain from the source at in0
-alterparam gain0=0
-alterparam gain1=0
-reset
-ac dec 40 10k 1g
-wrdata ac_g1.txt v(out)
-
-alterparam gain0=1
-alterparam gain1=0
-reset
-ac dec 40 10k 1g
-wrdata ac_g2.txt v(out)
-
-alterparam gain0=0
-alterparam gain1=1
-reset
-ac dec 40 10k 1g
-wrdata ac_g4.txt v(out)
+* Sweep each gain from the source at in0; an analysis that made no plot ends the run
+foreach gain 1 2 4
+  if $gain = 1
+    alterparam gain0=0
+    alterparam gain1=0
+  end
+  if $gain = 2
+    alterparam gain0=1
+    alterparam gain1=0
+  end
+  if $gain = 4
+    alterparam gain0=0
+    alterparam gain1=1
+  end
+  reset
+  set previous = $curplot
+  ac dec 40 10k 1g
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "Error: the gain-$gain ac sweep made no plot"
+    quit 1
+  end
+  wrdata ac_g{$gain}.txt v(out)
+end
 .endc
 .end

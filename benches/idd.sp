@@ -18,26 +18,34 @@ xbench s0 s1 s2 s3 d_sel0 d_sel1 d_gain0 d_gain1 out vdd 0 gamux_harness
 save vsupply#branch
 set wr_singlescale
 
-* Idle transient at each gain; the current is read at its end
-alterparam gain0=0
-alterparam gain1=0
-reset
-tran 2n 2u 0 2n
-let supply = -i(vsupply)
-wrdata idd_g1.txt supply
-
-alterparam gain0=1
-alterparam gain1=0
-reset
-tran 2n 2u 0 2n
-let supply = -i(vsupply)
-wrdata idd_g2.txt supply
-
-alterparam gain0=0
-alterparam gain1=1
-reset
-tran 2n 2u 0 2n
-let supply = -i(vsupply)
-wrdata idd_g4.txt supply
+* Idle transient at each gain; the current is read at its end, and a run that stopped short ends the deck
+foreach gain 1 2 4
+  if $gain = 1
+    alterparam gain0=0
+    alterparam gain1=0
+  end
+  if $gain = 2
+    alterparam gain0=1
+    alterparam gain1=0
+  end
+  if $gain = 4
+    alterparam gain0=0
+    alterparam gain1=1
+  end
+  reset
+  set previous = $curplot
+  tran 2n 2u 0 2n
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "Error: the gain-$gain transient made no plot"
+    quit 1
+  end
+  if time[length(time) - 1] < 1.999e-6
+    echo "Error: the gain-$gain transient stopped short"
+    quit 1
+  end
+  let supply = -i(vsupply)
+  wrdata idd_g{$gain}.txt supply
+end
 .endc
 .end

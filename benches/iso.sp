@@ -32,7 +32,13 @@ while channel < 4
     let k = k + 1
   end
   reset
+  set previous = $curplot
   ac lin 1 10meg 10meg
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "Error: the ac run with channel $&channel driven made no plot"
+    quit 1
+  end
   wrdata iso_on{$&channel}.txt v(out)
 
   * Drive the other three together
@@ -43,7 +49,13 @@ while channel < 4
     let k = k + 1
   end
   reset
+  set previous = $curplot
   ac lin 1 10meg 10meg
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "Error: the ac run with the channels beside $&channel driven made no plot"
+    quit 1
+  end
   wrdata iso_off{$&channel}.txt v(out)
   let channel = channel + 1
 end

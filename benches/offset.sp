@@ -22,7 +22,13 @@ set wr_singlescale
 op
 let mid = v(vdd) / 2
 let small = 0.01
+set previous = $curplot
 dc vsource0 $&mid $&mid $&small
+strcmp same $curplot $previous
+if $same = 0
+  echo "Error: the gain-4 offset point made no plot"
+  quit 1
+end
 wrdata offset_g4.txt v(xbench.in0) v(out) v(xbench.vcm)
 
 * Gain 2, 0.3 V either side of mid-rail
@@ -33,7 +39,13 @@ op
 let low = v(vdd) / 2 - 0.3
 let high = v(vdd) / 2 + 0.3
 let span = high - low
+set previous = $curplot
 dc vsource0 $&low $&high $&span
+strcmp same $curplot $previous
+if $same = 0
+  echo "Error: the gain-2 sweep made no plot"
+  quit 1
+end
 wrdata offset_g2.txt v(xbench.in0) v(out) v(xbench.vcm)
 .endc
 .end

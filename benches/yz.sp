@@ -22,27 +22,42 @@ cload out vcm 2p
 save zg
 set wr_singlescale
 
-* Y to Z at each gain
-alterparam gain0=0
-alterparam gain1=0
-reset
-ac dec 40 10k 1g
-wrdata yz_g1.txt v(zg)
-alterparam gain0=1
-reset
-ac dec 40 10k 1g
-wrdata yz_g2.txt v(zg)
-alterparam gain0=0
-alterparam gain1=1
-reset
-ac dec 40 10k 1g
-wrdata yz_g4.txt v(zg)
+* Y to Z at each gain; a sweep that made no plot ends the run
+foreach gain 1 2 4
+  if $gain = 1
+    alterparam gain0=0
+    alterparam gain1=0
+  end
+  if $gain = 2
+    alterparam gain0=1
+    alterparam gain1=0
+  end
+  if $gain = 4
+    alterparam gain0=0
+    alterparam gain1=1
+  end
+  reset
+  set previous = $curplot
+  ac dec 40 10k 1g
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "Error: the gain-$gain Y to Z sweep made no plot"
+    quit 1
+  end
+  wrdata yz_g{$gain}.txt v(zg)
+end
 
 * Z node impedance with Y held, for the Z pole
 alterparam drive=0
 alterparam inject=1
 reset
+set previous = $curplot
 ac dec 40 10k 1g
+strcmp same $curplot $previous
+if $same = 0
+  echo "Error: the Z impedance sweep made no plot"
+  quit 1
+end
 wrdata yz_pole.txt v(zg)
 .endc
 .end

@@ -335,6 +335,17 @@ test tian-known-loop {Tian's loop gain of a known amplifier gives its 46.45 degr
     list [format %.1f $margin] [format %.2f [expr {$unity / 1e6}]] [format %.2f [lindex $res 0]]
 } -result {46.5 39.08 50.00}
 
+# Analysis guard of the multi-analysis decks
+test analysis-guard {an analysis that made no plot ends the deck before its data is written} -body {
+    set folder [makeDirectory analysis_guard]
+    file copy -force [file join $cases analysis_guard.sp] $folder
+    set old [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b analysis_guard.sp >& ngspice.log}]
+    cd $old
+    list $status [file exists [file join $folder good.txt]] [file exists [file join $folder bad.txt]]
+} -result {1 1 0}
+
 test phase-margin-reversed {a loop gain measured the wrong way round fails} -body {
     set freqs [sweep 1e3 1e9 20]
     set res {}
