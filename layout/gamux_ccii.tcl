@@ -1,0 +1,628 @@
+# GAMUX current conveyor layout
+
+# Devices
+# Each line gives the name, type, total W and L in um, layout fingers, and the nets on
+# drain, gate, source and body. Types: n and p are g5v0d10v5 devices, niso is an NMOS in
+# its own p-well over deep n-well, r is a res_high_po_0p35 (drain at its bottom end,
+# source at its top end) and c is a cap_mim_m3_1 (W by L plate, drain on the top plate,
+# source on the bottom plate). The finger count may differ from the schematic's nf,
+# because LVS merges parallel fingers.
+set devices {
+    MB0    n     4     2    1  ib     ib     vss   vss
+    MBVP   n     4     2    1  vbp    ib     vss   vss
+    MNBS   n     4     2    1  vbps   ib     vss   vss
+    MNBPA  n     4     2    1  vbpa   ib     vss   vss
+    MNBCP  n     4     2    1  vcp    ib     vss   vss
+    MNBCS  n     2     2    1  vcasp  ib     vss   vss
+    MNTL   n     1.2   2    1  tn     ib     vss   vss
+    MNRC   n     5.6   1    1  nr     vcn    nrc   vss
+    MNR1   n     2.1   0.5  1  nrc    nr     vss   vss
+    MNCNT  n     2.4   1    1  vcn    vcn    cna   vss
+    MNCNB  n     0.5   0.7  1  cna    vcn    vss   vss
+    MNI1   n     12    1    4  fp2    y      tn    vss
+    MNI2   n     12    1    4  fp1    xs     tn    vss
+    MNC1   n     5     0.5  1  ml     vcn    fn1   vss
+    MNC2   n     5     0.5  1  gn     vcn    fn2   vss
+    MNS1   n     13.5  3    4  fn1    ml     vss   vss
+    MNS2   n     13.5  3    4  fn2    ml     vss   vss
+    MNXC   n     24    1    4  x      vcn    nx    vss
+    MNZC   n     24    1    4  z      vcn    nz    vss
+    MNX    n     9     0.5  4  nx     gn     vss   vss
+    MNZ    n     9     0.5  4  nz     gn     vss   vss
+    MNR2   niso  4     1    1  vbna   vbna   nr    nr
+    MNF2   niso  4     1    1  gpl    vbna   ml    ml
+    MNF    niso  4     1    1  gp     vbna   gn    gn
+    MPBVP  p     16    2    2  vbp    vbp    vdd   vdd
+    MPBS   p     14.7  4    1  vbps   vbps   vdd   vdd
+    MPBNA  p     16    2    2  vbna   vbp    vdd   vdd
+    MPBCN  p     16    2    2  vcn    vbp    vdd   vdd
+    MPCPB  p     1.2   0.5  1  cpa    vcp    vdd   vdd
+    MPCPT  p     8     1    1  vcp    vcp    cpa   vdd
+    MPCS   p     2     4    1  vcasp  vcasp  vdd   vdd
+    MPTL   p     4.8   2    1  tp     vbp    vdd   vdd
+    MPR1   p     8.4   0.5  2  prc    pr     vdd   vdd
+    MPRC   p     18.7  1    1  pr     vcp    prc   vdd
+    MPR2   p     12    1    2  vbpa   vbpa   pr    pr
+    MPI1   p     24    1    4  fn2    y      tp    tp
+    MPI2   p     24    1    4  fn1    xs     tp    tp
+    MPS1   p     32    4    4  fp1    vbps   vdd   vdd
+    MPS2   p     32    4    4  fp2    vbps   vdd   vdd
+    MPC1   p     20    0.5  2  gpl    vcasp  fp1   vdd
+    MPC2   p     20    0.5  2  gp     vcasp  fp2   vdd
+    MPF2   p     12    1    2  ml     vbpa   gpl   gpl
+    MPF    p     12    1    2  gn     vbpa   gp    gp
+    MPXC   p     80    1    4  x      vcp    px    vdd
+    MPZC   p     80    1    4  z      vcp    pz    vdd
+    MPX    p     36    0.5  4  px     gp     vdd   vdd
+    MPZ    p     36    0.5  4  pz     gp     vdd   vdd
+    RCP    r     0.35  4.6  1  fp2    -      cpr   vss
+    RCN    r     0.35  4.6  1  fn2    -      cnr   vss
+    CCP    c     8     8    1  x      -      cpr   -
+    CCN    c     8     8    1  x      -      cnr   -
+}
+
+# Rows, bottom to top
+# A plain name is one device in its own guard ring. "abba A B" draws A and B in one
+# diffusion as two-finger units in ABBA order, "split A B" gives each such unit its own
+# ring, and "dummies" adds a dummy finger at both ends. Both need equal sizes and a
+# finger count that is a multiple of 4 (or 1 for split). The X and Z stacks lead their
+# rows, so larger output devices only push the rest of a row to the right.
+set rows {
+    {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNTL MNCNB}
+    {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies}}
+    {MNR2 MNF MNF2 RCP RCN}
+    {{split MPXC MPZC dummies} MPRC MPCPT {split MPC1 MPC2} {abba MPI1 MPI2 dummies} MPR2 MPF MPF2}
+    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPBVP MPBS MPBNA MPBCN MPTL MPCPB MPCS}
+}
+set capacitors {CCP CCN}
+
+# Ports
+# The compensation node cc joins this list when the redesign brings it out. The MIM
+# top plates then move from x to cc in the device table, and cc gets its own trunk.
+set ports {y x xs z ib vdd vss}
+
+# Drawing rules (um)
+set track_pitch 0.6
+set trunk_pitch 0.8
+set channel_min 2.5
+set channel_deep 4.3
+set dnwell_margin 1.3
+set ring_outside 0.55
+set ring_inside 1.03
+
+set generator(n) sky130_fd_pr__nfet_g5v0d10v5
+set generator(niso) sky130_fd_pr__nfet_g5v0d10v5
+set generator(p) sky130_fd_pr__pfet_g5v0d10v5
+set generator(r) sky130_fd_pr__res_high_po_0p35
+set generator(c) sky130_fd_pr__cap_mim_m3_1
+
+# Gate to poly contact centre, as the kit's generators draw it
+set gate_contact(n) 0.275
+set gate_contact(niso) 0.275
+set gate_contact(p) 0.32
+
+proc um {value} {
+    return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um"
+}
+
+# Read the box in internal units, because Magic prints microns at large coordinates
+# with too few digits
+proc box_um {} {
+    units internal
+    set values [box values]
+    units microns
+    return [lmap value $values {expr {$value * 0.005}}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc device {name key} {
+    global device_field
+    return [dict get $device_field $name $key]
+}
+
+# Read the device table
+set device_field [dict create]
+foreach {name type w l nf drain gate source body} $devices {
+    dict set device_field $name [dict create type $type w $w l $l nf $nf \
+        drain $drain gate $gate source $source body $body]
+}
+
+# Order units of A and B as ABBA ABBA ...
+proc abba_order {a b count} {
+    set order {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        lappend order [expr {($i % 4 == 0 || $i % 4 == 3) ? $a : $b}]
+    }
+    return $order
+}
+
+# Expand one row entry into units, each a list of fingers ("-" is a dummy)
+proc row_units {entry} {
+    if {[llength $entry] == 1} {
+        return [list [lrepeat [device $entry nf] $entry]]
+    }
+    lassign $entry style a b dummies
+    foreach key {type w l nf} {
+        if {[device $a $key] ne [device $b $key]} {
+            error "$a and $b differ in $key, so they cannot be matched"
+        }
+    }
+    set nf [device $a nf]
+    set size [expr {$nf % 2 == 0 ? 2 : 1}]
+    set count [expr {$nf / $size}]
+    if {$style eq "abba" && ($nf % 4 != 0)} {
+        error "$a and $b need a multiple of 4 fingers for ABBA"
+    }
+    set units {}
+    foreach name [abba_order $a $b $count] {
+        lappend units [lrepeat $size $name]
+    }
+    if {$style eq "abba"} {
+        set units [list [concat {*}$units]]
+    }
+    if {$dummies eq "dummies"} {
+        lset units 0 [linsert [lindex $units 0] 0 -]
+        lset units end [concat [lindex $units end] -]
+    }
+    return $units
+}
+
+# Assign a net to every diffusion stripe and gate of a unit
+# Adjacent fingers share a stripe, so the source and drain sides are chosen to agree.
+# Dummy fingers take the net of the stripe next to them on all terminals, so that
+# netgen drops them as shorted devices.
+proc unit_nets {fingers} {
+    set nf [llength $fingers]
+    foreach parity {0 1} {
+        set stripes [lrepeat [expr {$nf + 1}] ""]
+        set agree 1
+        for {set i 0} {$i < $nf} {incr i} {
+            set name [lindex $fingers $i]
+            if {$name eq "-"} continue
+            set left [device $name source]
+            set right [device $name drain]
+            if {$i % 2 != $parity} {
+                lassign [list $right $left] left right
+            }
+            foreach {index net} [list $i $left [expr {$i + 1}] $right] {
+                set present [lindex $stripes $index]
+                if {$present eq ""} {
+                    lset stripes $index $net
+                } elseif {$present ne $net} {
+                    set agree 0
+                }
+            }
+        }
+        if {$agree} break
+    }
+    if {!$agree} {
+        error "fingers $fingers cannot share their stripes"
+    }
+    set gates {}
+    foreach name $fingers {
+        lappend gates [expr {$name eq "-" ? "" : [device $name gate]}]
+    }
+    set first [lsearch -not -exact $fingers -]
+    set last [expr {$nf - 1 - [lsearch -not -exact [lreverse $fingers] -]}]
+    set head [lindex $stripes $first]
+    set tail [lindex $stripes [expr {$last + 1}]]
+    for {set i 0} {$i < $first} {incr i} {
+        lset stripes $i $head
+        lset gates $i $head
+    }
+    for {set i [expr {$last + 1}]} {$i < $nf} {incr i} {
+        lset stripes [expr {$i + 1}] $tail
+        lset gates $i $tail
+    }
+    return [list $stripes $gates]
+}
+
+# Space needed between the outlines of two units in a row
+proc unit_gap {left right} {
+    set kinds [lsort [list [dict get $left kind] [dict get $right kind]]]
+    switch -- $kinds {
+        {p p} {
+            return [expr {[dict get $left body] eq [dict get $right body] ? 0 : 2.2}]
+        }
+        {niso niso} { return 5.4 }
+        {niso p} { return 4.2 }
+        {n niso} - {niso r} { return 0.5 }
+        {n p} - {p r} { return 2.0 }
+        default { return 0 }
+    }
+}
+
+drc off
+snap internal
+units microns
+cellname rename (UNNAMED) gamux_ccii
+load gamux_ccii
+
+# Generate every unit
+# Each is first placed in a staging spot of its own, because Magic will not place a
+# cell on an exact copy of itself.
+set units {}
+set serial 0
+foreach row $rows {
+    set row_list {}
+    foreach entry $row {
+        foreach fingers [row_units $entry] {
+            set name [lindex [lsearch -all -inline -not -exact $fingers -] 0]
+            set type [device $name type]
+            set nf [llength $fingers]
+            set unit [dict create inst u[incr serial]_$name kind $type fingers $fingers \
+                nf $nf l [device $name l] body [device $name body]]
+            set params [sky130::$generator($type)_defaults]
+            if {$type eq "r"} {
+                dict set params l [device $name l]
+                dict set params hv_guard 1
+                dict set params viagl 100
+                dict set unit stripes [list [device $name drain]]
+                dict set unit gates [list [device $name source]]
+            } else {
+                set w [expr {double([device $name w]) / [device $name nf]}]
+                dict set unit w $w
+                dict set params w $w
+                dict set params l [device $name l]
+                dict set params nf $nf
+                dict set params guard 1
+                dict set params topc 1
+                dict set params botc 0
+                dict set params viagl 100
+                lassign [unit_nets $fingers] stripes gates
+                dict set unit stripes $stripes
+                dict set unit gates $gates
+            }
+            box values [um [expr {$serial * 200}]] -500um [um [expr {$serial * 200}]] -500um
+            magic::gencell sky130::$generator($type) [dict get $unit inst] {*}$params
+            select cell [dict get $unit inst]
+            lassign [box_um] x1 y1 x2 y2
+            set halo [expr {$type eq "niso" ? $dnwell_margin + $ring_outside : 0}]
+            dict set unit width [expr {$x2 - $x1}]
+            dict set unit height [expr {$y2 - $y1}]
+            dict set unit halo $halo
+            lappend row_list $unit
+        }
+    }
+    lappend units $row_list
+}
+puts "generated $serial units in [llength $rows] rows"
+
+# Place units left to right with their outlines on each row's baseline
+set row_count [llength $rows]
+set spine_left 0.5
+set placement {}
+for {set r 0} {$r < $row_count} {incr r} {
+    set x 0
+    set height 0
+    set previous {}
+    set row_list {}
+    foreach unit [lindex $units $r] {
+        if {$previous ne {}} {
+            set x [expr {$x + [unit_gap $previous $unit]}]
+        }
+        set halo [dict get $unit halo]
+        dict set unit column [expr {$x + $halo + [dict get $unit width] / 2.0}]
+        set x [expr {$x + [dict get $unit width] + 2 * $halo}]
+        set height [expr {max($height, [dict get $unit height] + 2 * $halo)}]
+        set previous $unit
+        lappend row_list $unit
+    }
+    lset units $r $row_list
+    lappend placement [list $x $height]
+    puts "row $r: [llength $row_list] units, [format %.2f $x] um wide"
+}
+
+
+# List the wires that leave a unit centred at ox, oy
+# A wire runs on metal1 from a point in the unit to a metal2 track in the channel below
+# the row (diffusion stripes, rings) or above it (gates, resistor tops).
+proc unit_wires {unit ox oy} {
+    global gate_contact dnwell_margin
+    set kind [dict get $unit kind]
+    set down {}
+    set up {}
+    if {$kind eq "r"} {
+        set reach [expr {[dict get $unit l] / 2.0 + 1.0}]
+        lappend down [list $ox [expr {$oy - $reach}] [lindex [dict get $unit stripes] 0]]
+        lappend up [list $ox [expr {$oy + $reach}] [lindex [dict get $unit gates] 0]]
+        lappend down [list [expr {$ox - 0.8}] $oy [dict get $unit body]]
+        return [list $down $up]
+    }
+    set nf [dict get $unit nf]
+    set pitch [expr {[dict get $unit l] + 0.29}]
+    set centre [expr {$oy - ($gate_contact($kind) + 0.035) / 2.0}]
+    set pad [expr {$centre + [dict get $unit w] / 2.0 + $gate_contact($kind)}]
+    set index 0
+    foreach net [dict get $unit stripes] {
+        lappend down [list [expr {$ox + ($index - $nf / 2.0) * $pitch}] $centre $net]
+        incr index
+    }
+    set index 0
+    foreach net [dict get $unit gates] {
+        lappend up [list [expr {$ox + ($index - ($nf - 1) / 2.0) * $pitch}] $pad $net]
+        incr index
+    }
+    lappend down [list [expr {$ox - ($nf * $pitch + 1.34) / 2.0}] $oy [dict get $unit body]]
+    if {$kind eq "niso"} {
+        set ring [expr {$ox - [dict get $unit width] / 2.0 - $dnwell_margin - 0.03}]
+        lappend down [list $ring $oy vdd]
+    }
+    return [list $down $up]
+}
+
+# Sort the nets of each channel into an upper zone, reached from the row above, and a
+# lower zone, reached from the row below, so that no two metal1 wires cross
+for {set c 0} {$c <= $row_count} {incr c} {
+    set zone($c,upper) {}
+    set zone($c,lower) {}
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    set has($r,niso) 0
+    set has($r,p) 0
+    foreach unit [lindex $units $r] {
+        set has($r,[dict get $unit kind]) 1
+        lassign [unit_wires $unit 0 0] down up
+        foreach wire $down { lappend zone($r,upper) [lindex $wire 2] }
+        foreach wire $up { lappend zone([expr {$r + 1}],lower) [lindex $wire 2] }
+    }
+}
+set track_count [dict create]
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach side {upper lower} {
+        set zone($c,$side) [lsort -unique $zone($c,$side)]
+        foreach net $zone($c,$side) { dict incr track_count $net }
+    }
+}
+
+# Choose the nets that get a metal3 trunk in the spine
+set cap_bottoms {}
+foreach name $capacitors { lappend cap_bottoms [device $name source] }
+set trunks $ports
+foreach net [lsort [dict keys $track_count]] {
+    if {[dict get $track_count $net] > 1 && $net ni $trunks && $net ni $cap_bottoms} {
+        lappend trunks $net
+    }
+}
+set trunks [concat $trunks $cap_bottoms]
+set index 0
+foreach net $trunks {
+    set trunk_x($net) [expr {$spine_left + 0.2 + $index * $trunk_pitch}]
+    set trunk_low($net) 1e9
+    set trunk_high($net) -1e9
+    incr index
+}
+set rows_left [expr {$spine_left + $index * $trunk_pitch + 1.5}]
+puts "spine: [llength $trunks] trunks"
+
+# Stack channels and rows
+# A channel next to both an isolated well and a PMOS row keeps the deep n-well 4.5 um
+# from the PMOS n-wells.
+set y 0
+for {set c 0} {$c <= $row_count} {incr c} {
+    set lower [llength $zone($c,lower)]
+    set upper [llength $zone($c,upper)]
+    set height [expr {max($channel_min, ($lower + $upper + 1) * $track_pitch)}]
+    set below [expr {$c - 1}]
+    if {$c > 0 && $c < $row_count &&
+        (($has($below,niso) && $has($c,p)) || ($has($below,p) && $has($c,niso)))} {
+        set height [expr {max($height, $channel_deep)}]
+    }
+    set index 0
+    foreach net $zone($c,lower) {
+        set track($c,lower,$net) [expr {$y + ($index + 1) * $track_pitch}]
+        incr index
+    }
+    set index 0
+    foreach net [lreverse $zone($c,upper)] {
+        set track($c,upper,$net) [expr {$y + $height - ($index + 1) * $track_pitch}]
+        incr index
+    }
+    set y [expr {$y + $height}]
+    if {$c < $row_count} {
+        set baseline($c) $y
+        set y [expr {$y + [lindex $placement $c 1]}]
+    }
+}
+set top $y
+
+# Move every unit into place
+set isolated [dict create]
+for {set r 0} {$r < $row_count} {incr r} {
+    set row_list {}
+    foreach unit [lindex $units $r] {
+        set ox [expr {$rows_left + [dict get $unit column]}]
+        set oy [expr {$baseline($r) + [dict get $unit halo] + [dict get $unit height] / 2.0}]
+        select cell [dict get $unit inst]
+        move to [um [expr {$ox - [dict get $unit width] / 2.0}]] \
+            [um [expr {$oy - [dict get $unit height] / 2.0}]]
+        dict set unit x $ox
+        dict set unit y $oy
+        lappend row_list $unit
+        if {[dict get $unit kind] eq "niso"} {
+            set margin [expr {$dnwell_margin + [dict get $unit width] / 2.0}]
+            set rise [expr {$dnwell_margin + [dict get $unit height] / 2.0}]
+            dict set isolated [lindex [dict get $unit fingers] 0] [list \
+                [expr {$ox - $margin}] [expr {$oy - $rise}] \
+                [expr {$ox + $margin}] [expr {$oy + $rise}]]
+        }
+    }
+    lset units $r $row_list
+}
+puts "placed rows, cell height [format %.2f $top] um"
+
+# Draw the deep n-well under MNF
+# Without it the p-well of MNF is the substrate, and its source gn shorts to vss.
+rect dnwell {*}[dict get $isolated MNF]
+
+# Draw the deep n-wells under MNF2 and MNR2
+foreach name {MNF2 MNR2} {
+    rect dnwell {*}[dict get $isolated $name]
+}
+
+# Ring each deep n-well with n-well and an n-tap to vdd
+# The n-well overlaps the deep n-well edge by ring_outside and ring_inside, and the tap
+# runs on a line just outside that edge, as in the kit's own deep n-well drawing.
+proc well_ring {x1 y1 x2 y2} {
+    global ring_outside ring_inside
+    set a [expr {$x1 - $ring_outside}]
+    set b [expr {$y1 - $ring_outside}]
+    set c [expr {$x2 + $ring_outside}]
+    set d [expr {$y2 + $ring_outside}]
+    set e [expr {$x1 + $ring_inside}]
+    set f [expr {$y1 + $ring_inside}]
+    set g [expr {$x2 - $ring_inside}]
+    set h [expr {$y2 - $ring_inside}]
+    rect nwell $a $b $e $d
+    rect nwell $g $b $c $d
+    rect nwell $e $b $g $f
+    rect nwell $e $h $g $d
+    set left [expr {$x1 - 0.03}]
+    set bottom [expr {$y1 - 0.03}]
+    set right [expr {$x2 + 0.03}]
+    set upper [expr {$y2 + 0.03}]
+    foreach {sx1 sy1 sx2 sy2} [list $left $bottom $left $upper  $right $bottom $right $upper \
+                                   $left $bottom $right $bottom  $left $upper $right $upper] {
+        rect mvnsd [expr {$sx1 - 0.185}] [expr {$sy1 - 0.185}] [expr {$sx2 + 0.185}] [expr {$sy2 + 0.185}]
+        rect li [expr {$sx1 - 0.085}] [expr {$sy1 - 0.085}] [expr {$sx2 + 0.085}] [expr {$sy2 + 0.085}]
+        if {$sx1 == $sx2} {
+            rect mvnsc [expr {$sx1 - 0.085}] [expr {$sy1 + 0.3}] [expr {$sx2 + 0.085}] [expr {$sy2 - 0.3}]
+        } else {
+            rect mvnsc [expr {$sx1 + 0.3}] [expr {$sy1 - 0.085}] [expr {$sx2 - 0.3}] [expr {$sy2 + 0.085}]
+        }
+    }
+    rect mcon [expr {$left - 0.085}] [expr {$bottom + 0.3}] [expr {$left + 0.085}] [expr {$upper - 0.3}]
+    rect m1 [expr {$left - 0.115}] [expr {$bottom + 0.24}] [expr {$left + 0.115}] [expr {$upper - 0.24}]
+}
+dict for {name area} $isolated {
+    well_ring {*}$area
+}
+
+# Run every wire to its track, with via1 at the end
+set extent [dict create]
+proc reach {key x} {
+    global extent
+    if {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] low high
+        dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set extent $key [list $x $x]
+    }
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach unit [lindex $units $r] {
+        lassign [unit_wires $unit [dict get $unit x] [dict get $unit y]] down up
+        foreach wire $down {
+            lassign $wire x start net
+            set ty $track($r,upper,$net)
+            rect m1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] $start
+            via1 $x $ty
+            reach [list $r upper $net] $x
+        }
+        set c [expr {$r + 1}]
+        foreach wire $up {
+            lassign $wire x start net
+            set ty $track($c,lower,$net)
+            rect m1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] [expr {$ty + 0.16}]
+            via1 $x $ty
+            reach [list $c lower $net] $x
+        }
+    }
+}
+
+# Draw the metal2 tracks and join them to their trunks
+dict for {key span} $extent {
+    lassign $key c side net
+    lassign $span low high
+    set ty $track($c,$side,$net)
+    set low [expr {$low - 0.23}]
+    set high [expr {$high + 0.23}]
+    if {[info exists trunk_x($net)]} {
+        set low [expr {min($low, $trunk_x($net) - 0.34)}]
+        via2 $trunk_x($net) $ty
+        set trunk_low($net) [expr {min($trunk_low($net), $ty)}]
+        set trunk_high($net) [expr {max($trunk_high($net), $ty)}]
+    }
+    rect m2 $low [expr {$ty - 0.185}] $high [expr {$ty + 0.185}]
+}
+puts "drew [dict size $extent] tracks"
+
+# Place the compensation capacitors above the top channel
+# Their bottom plates are reached by metal3 jogs at staggered heights, the later
+# capacitor's jog lower, so that no jog crosses another capacitor's riser.
+set cap_count [llength $capacitors]
+set cap_bottom [expr {$top + 0.8 * $cap_count + 1.8}]
+set cap_left $rows_left
+set index 0
+foreach name $capacitors {
+    set params [sky130::$generator(c)_defaults]
+    dict set params w [device $name w]
+    dict set params l [device $name l]
+    box values 0 0 0 0
+    magic::gencell sky130::$generator(c) u_$name {*}$params
+    select cell u_$name
+    lassign [box_um] x1 y1 x2 y2
+    move to [um $cap_left] [um $cap_bottom]
+    set cap_x($name) [expr {$cap_left + ($x2 - $x1) / 2.0}]
+    set cap_y($name) [expr {$cap_bottom + ($y2 - $y1) / 2.0}]
+    set cap_left [expr {$cap_left + $x2 - $x1 + 3.0}]
+
+    set net [device $name source]
+    set jog [expr {$top + 0.8 * ($cap_count - $index)}]
+    set tx $trunk_x($net)
+    set trunk_high($net) [expr {$jog + 0.2 - 0.34}]
+    rect m3 [expr {$tx - 0.2}] [expr {$jog - 0.2}] [expr {$cap_x($name) + 0.2}] [expr {$jog + 0.2}]
+    rect m3 [expr {$cap_x($name) - 0.2}] [expr {$jog - 0.2}] [expr {$cap_x($name) + 0.2}] \
+        [expr {$cap_bottom + 1.0}]
+    incr index
+}
+
+# Join the top plates on metal4 to their trunk
+# The top plate sits left of the cell centre, beside the bottom plate's via3 column.
+foreach name $capacitors {
+    set net [device $name drain]
+    set tx $trunk_x($net)
+    set trunk_high($net) [expr {max($trunk_high($net), $top + 0.3 - 0.34)}]
+    via3 $tx [expr {$top + 0.1}]
+    set plate [expr {$cap_x($name) - 0.73}]
+    rect m4 [expr {$tx - 0.2}] [expr {$top - 0.1}] [expr {$plate + 0.2}] [expr {$top + 0.3}]
+    rect m4 [expr {$plate - 0.2}] [expr {$top - 0.1}] [expr {$plate + 0.2}] $cap_y($name)
+}
+puts "placed [llength $capacitors] capacitors"
+
+# Draw the trunks and label the ports on them
+foreach net $trunks {
+    set tx $trunk_x($net)
+    set low [expr {$trunk_low($net) - 0.34}]
+    set high [expr {$trunk_high($net) + 0.34}]
+    rect m3 [expr {$tx - 0.2}] $low [expr {$tx + 0.2}] $high
+    if {$net in $ports} {
+        box values [um [expr {$tx - 0.2}]] [um $low] [um [expr {$tx + 0.2}]] [um [expr {$low + 0.4}]]
+        label $net center metal3
+    }
+}
+
+# Save the cell and its generated devices
+select top cell
+lassign [box_um] x1 y1 x2 y2
+puts "cell size [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
+writeall force
+gds write gamux_ccii
+puts "wrote gamux_ccii.mag and gamux_ccii.gds"
+quit -noprompt
