@@ -83,7 +83,9 @@ set ports {y x xs z ib vdd vss}
 
 # Drawing rules (um)
 set track_pitch 0.6
+set track_space 0.3
 set trunk_pitch 0.8
+set rows_left 1.0
 set channel_min 2.5
 set channel_deep 4.3
 set dnwell_margin 1.3
@@ -249,8 +251,8 @@ proc unit_gap {left right} {
 }
 
 drc off
-snap internal
 units microns
+snap internal
 cellname rename (UNNAMED) gamux_ccii
 load gamux_ccii
 
@@ -306,10 +308,9 @@ puts "generated $serial units in [llength $rows] rows"
 
 # Place units left to right with their outlines on each row's baseline
 set row_count [llength $rows]
-set spine_left 0.5
 set placement {}
 for {set r 0} {$r < $row_count} {incr r} {
-    set x 0
+    set x $rows_left
     set height 0
     set previous {}
     set row_list {}
@@ -318,7 +319,7 @@ for {set r 0} {$r < $row_count} {incr r} {
             set x [expr {$x + [unit_gap $previous $unit]}]
         }
         set halo [dict get $unit halo]
-        dict set unit column [expr {$x + $halo + [dict get $unit width] / 2.0}]
+        dict set unit x [expr {$x + $halo + [dict get $unit width] / 2.0}]
         set x [expr {$x + [dict get $unit width] + 2 * $halo}]
         set height [expr {max($height, [dict get $unit height] + 2 * $halo)}]
         set previous $unit
@@ -326,9 +327,8 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
     lset units $r $row_list
     lappend placement [list $x $height]
-    puts "row $r: [llength $row_list] units, [format %.2f $x] um wide"
+    puts "row $r: [llength $row_list] units, [format %.2f [expr {$x - $rows_left}]] um wide"
 }
-
 
 # List the wires that leave a unit centred at ox, oy
 # A wire runs on metal1 from a point in the unit to a metal2 track in the channel below
@@ -367,73 +367,165 @@ proc unit_wires {unit ox oy} {
     return [list $down $up]
 }
 
-# Sort the nets of each channel into an upper zone, reached from the row above, and a
-# lower zone, reached from the row below, so that no two metal1 wires cross
-for {set c 0} {$c <= $row_count} {incr c} {
-    set zone($c,upper) {}
-    set zone($c,lower) {}
-}
+# Collect where each net lands in each channel
+# Channel c lies below row c. Its upper zone takes the wires that come down from row c
+# and its lower zone those that come up from row c - 1, so that no two metal1 wires
+# cross.
+set landing [dict create]
 for {set r 0} {$r < $row_count} {incr r} {
     set has($r,niso) 0
     set has($r,p) 0
     foreach unit [lindex $units $r] {
         set has($r,[dict get $unit kind]) 1
-        lassign [unit_wires $unit 0 0] down up
-        foreach wire $down { lappend zone($r,upper) [lindex $wire 2] }
-        foreach wire $up { lappend zone([expr {$r + 1}],lower) [lindex $wire 2] }
-    }
-}
-set track_count [dict create]
-for {set c 0} {$c <= $row_count} {incr c} {
-    foreach side {upper lower} {
-        set zone($c,$side) [lsort -unique $zone($c,$side)]
-        foreach net $zone($c,$side) { dict incr track_count $net }
+        lassign [unit_wires $unit [dict get $unit x] 0] down up
+        foreach wire $down {
+            dict lappend landing [list $r upper [lindex $wire 2]] [lindex $wire 0]
+        }
+        foreach wire $up {
+            dict lappend landing [list [expr {$r + 1}] lower [lindex $wire 2]] [lindex $wire 0]
+        }
     }
 }
 
-# Choose the nets that get a metal3 trunk in the spine
-set cap_bottoms {}
-foreach name $capacitors { lappend cap_bottoms [device $name source] }
-set trunks $ports
-foreach net [lsort [dict keys $track_count]] {
-    if {[dict get $track_count $net] > 1 && $net ni $trunks && $net ni $cap_bottoms} {
+# Generate the compensation capacitors, to sit above the top channel
+set cap_left $rows_left
+foreach name $capacitors {
+    set params [sky130::$generator(c)_defaults]
+    dict set params w [device $name w]
+    dict set params l [device $name l]
+    box values [um [expr {[incr serial] * 200}]] -500um [um [expr {$serial * 200}]] -500um
+    magic::gencell sky130::$generator(c) u_$name {*}$params
+    select cell u_$name
+    lassign [box_um] x1 y1 x2 y2
+    set cap_width($name) [expr {$x2 - $x1}]
+    set cap_height($name) [expr {$y2 - $y1}]
+    set cap_x($name) [expr {$cap_left + $cap_width($name) / 2.0}]
+    set cap_left [expr {$cap_left + $cap_width($name) + 3.0}]
+}
+
+# Choose the nets that get a metal3 trunk
+# A net gets one when it lands in more than one zone, is a port or reaches a capacitor.
+# Capacitor nets run up past the top channel, one level beyond every other trunk.
+set span [dict create]
+set spread [dict create]
+dict for {key places} $landing {
+    lassign $key c zone net
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] low high count
+        dict set span $net [list [expr {min($low, $c)}] [expr {max($high, $c)}] [incr count]]
+    } else {
+        dict set span $net [list $c $c 1]
+    }
+    dict lappend spread $net {*}$places
+}
+set preferred [dict create]
+foreach name $capacitors {
+    foreach net [list [device $name drain] [device $name source]] {
+        lassign [dict get $span $net] low high count
+        dict set span $net [list $low [expr {$row_count + 1}] 2]
+    }
+    dict set preferred [device $name source] $cap_x($name)
+}
+set trunks {}
+dict for {net range} $span {
+    if {[lindex $range 2] > 1 || $net in $ports} {
         lappend trunks $net
     }
 }
-set trunks [concat $trunks $cap_bottoms]
-set index 0
+
+# Give each trunk the free slot nearest the middle of its landings
+# Trunks with the longest reach choose first. A slot keeps clear of the net's own via1
+# positions, so that via2 never sits on via1.
+proc trunk_order {a b} {
+    global span
+    lassign [dict get $span $a] alow ahigh
+    lassign [dict get $span $b] blow bhigh
+    return [expr {($bhigh - $blow) - ($ahigh - $alow)}]
+}
+set trunks [lsort -command trunk_order [lsort $trunks]]
+set taken [dict create]
 foreach net $trunks {
-    set trunk_x($net) [expr {$spine_left + 0.2 + $index * $trunk_pitch}]
+    set places [lsort -real [dict get $spread $net]]
+    if {[dict exists $preferred $net]} {
+        set aim [dict get $preferred $net]
+    } else {
+        set aim [lindex $places [expr {[llength $places] / 2}]]
+    }
+    lassign [dict get $span $net] low high
+    set home [expr {round(($aim - $rows_left) / $trunk_pitch)}]
+    for {set step 0} {1} {incr step} {
+        set slot [expr {$home + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        if {$slot < 0} continue
+        set x [expr {$rows_left + $slot * $trunk_pitch}]
+        set free 1
+        if {[dict exists $taken $slot]} {
+            foreach {other_low other_high} [dict get $taken $slot] {
+                if {$low <= $other_high && $other_low <= $high} { set free 0 }
+            }
+        }
+        foreach place $places {
+            if {abs($place - $x) < 0.35} { set free 0 }
+        }
+        if {$free} break
+    }
+    dict lappend taken $slot $low $high
+    set trunk_x($net) $x
     set trunk_low($net) 1e9
     set trunk_high($net) -1e9
-    incr index
 }
-set rows_left [expr {$spine_left + $index * $trunk_pitch + 1.5}]
-puts "spine: [llength $trunks] trunks"
+puts "placed [llength $trunks] trunks"
+
+# Pack the tracks of each zone into rows
+# Tracks share a row when their spans, with their via landings, stay apart.
+set bounds [dict create]
+dict for {key places} $landing {
+    set net [lindex $key 2]
+    set low [expr {[tcl::mathfunc::min {*}$places] - 0.23}]
+    set high [expr {[tcl::mathfunc::max {*}$places] + 0.23}]
+    if {[info exists trunk_x($net)]} {
+        set low [expr {min($low, $trunk_x($net) - 0.34)}]
+        set high [expr {max($high, $trunk_x($net) + 0.34)}]
+    }
+    dict set bounds $key [list $low $high]
+}
+proc by_low {a b} {
+    global bounds
+    return [expr {[lindex [dict get $bounds $a] 0] < [lindex [dict get $bounds $b] 0] ? -1 : 1}]
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach zone {lower upper} {
+        set ends {}
+        set keys [lsort -command by_low [dict keys $bounds [list $c $zone *]]]
+        foreach key $keys {
+            lassign [dict get $bounds $key] low high
+            set line 0
+            while {$line < [llength $ends] && [lindex $ends $line] + $track_space > $low} {
+                incr line
+            }
+            if {$line == [llength $ends]} {
+                lappend ends $high
+            } else {
+                lset ends $line $high
+            }
+            dict set bounds $key [list $low $high $line]
+        }
+        set lines($c,$zone) [llength $ends]
+    }
+}
 
 # Stack channels and rows
-# A channel next to both an isolated well and a PMOS row keeps the deep n-well 4.5 um
-# from the PMOS n-wells.
+# A channel between an isolated well and a PMOS row keeps the deep n-well 4.5 um from
+# the PMOS n-wells.
 set y 0
 for {set c 0} {$c <= $row_count} {incr c} {
-    set lower [llength $zone($c,lower)]
-    set upper [llength $zone($c,upper)]
-    set height [expr {max($channel_min, ($lower + $upper + 1) * $track_pitch)}]
+    set height [expr {max($channel_min, ($lines($c,lower) + $lines($c,upper) + 1) * $track_pitch)}]
     set below [expr {$c - 1}]
     if {$c > 0 && $c < $row_count &&
         (($has($below,niso) && $has($c,p)) || ($has($below,p) && $has($c,niso)))} {
         set height [expr {max($height, $channel_deep)}]
     }
-    set index 0
-    foreach net $zone($c,lower) {
-        set track($c,lower,$net) [expr {$y + ($index + 1) * $track_pitch}]
-        incr index
-    }
-    set index 0
-    foreach net [lreverse $zone($c,upper)] {
-        set track($c,upper,$net) [expr {$y + $height - ($index + 1) * $track_pitch}]
-        incr index
-    }
+    set channel_bottom($c) $y
+    set channel_height($c) $height
     set y [expr {$y + $height}]
     if {$c < $row_count} {
         set baseline($c) $y
@@ -441,18 +533,26 @@ for {set c 0} {$c <= $row_count} {incr c} {
     }
 }
 set top $y
+dict for {key range} $bounds {
+    lassign $key c zone net
+    set line [lindex $range 2]
+    if {$zone eq "lower"} {
+        set track($key) [expr {$channel_bottom($c) + ($line + 1) * $track_pitch}]
+    } else {
+        set track($key) [expr {$channel_bottom($c) + $channel_height($c) - ($line + 1) * $track_pitch}]
+    }
+}
 
 # Move every unit into place
 set isolated [dict create]
 for {set r 0} {$r < $row_count} {incr r} {
     set row_list {}
     foreach unit [lindex $units $r] {
-        set ox [expr {$rows_left + [dict get $unit column]}]
+        set ox [dict get $unit x]
         set oy [expr {$baseline($r) + [dict get $unit halo] + [dict get $unit height] / 2.0}]
         select cell [dict get $unit inst]
         move to [um [expr {$ox - [dict get $unit width] / 2.0}]] \
             [um [expr {$oy - [dict get $unit height] / 2.0}]]
-        dict set unit x $ox
         dict set unit y $oy
         lappend row_list $unit
         if {[dict get $unit kind] eq "niso"} {
@@ -465,7 +565,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
     lset units $r $row_list
 }
-puts "placed rows, cell height [format %.2f $top] um"
+puts "placed rows, [format %.2f $top] um up to the capacitors"
 
 # Draw the deep n-well under MNF
 # Without it the p-well of MNF is the substrate, and its source gn shorts to vss.
@@ -515,93 +615,61 @@ dict for {name area} $isolated {
 }
 
 # Run every wire to its track, with via1 at the end
-set extent [dict create]
-proc reach {key x} {
-    global extent
-    if {[dict exists $extent $key]} {
-        lassign [dict get $extent $key] low high
-        dict set extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set extent $key [list $x $x]
-    }
-}
 for {set r 0} {$r < $row_count} {incr r} {
     foreach unit [lindex $units $r] {
         lassign [unit_wires $unit [dict get $unit x] [dict get $unit y]] down up
         foreach wire $down {
             lassign $wire x start net
-            set ty $track($r,upper,$net)
+            set ty $track([list $r upper $net])
             rect m1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] $start
             via1 $x $ty
-            reach [list $r upper $net] $x
         }
-        set c [expr {$r + 1}]
         foreach wire $up {
             lassign $wire x start net
-            set ty $track($c,lower,$net)
+            set ty $track([list [expr {$r + 1}] lower $net])
             rect m1 [expr {$x - 0.13}] $start [expr {$x + 0.13}] [expr {$ty + 0.16}]
             via1 $x $ty
-            reach [list $c lower $net] $x
         }
     }
 }
 
-# Draw the metal2 tracks and join them to their trunks
-dict for {key span} $extent {
-    lassign $key c side net
-    lassign $span low high
-    set ty $track($c,$side,$net)
-    set low [expr {$low - 0.23}]
-    set high [expr {$high + 0.23}]
+# Draw the metal2 tracks and join them to their trunks with via2
+dict for {key range} $bounds {
+    lassign $range low high
+    set net [lindex $key 2]
+    set ty $track($key)
+    rect m2 $low [expr {$ty - 0.185}] $high [expr {$ty + 0.185}]
     if {[info exists trunk_x($net)]} {
-        set low [expr {min($low, $trunk_x($net) - 0.34)}]
         via2 $trunk_x($net) $ty
         set trunk_low($net) [expr {min($trunk_low($net), $ty)}]
         set trunk_high($net) [expr {max($trunk_high($net), $ty)}]
     }
-    rect m2 $low [expr {$ty - 0.185}] $high [expr {$ty + 0.185}]
 }
-puts "drew [dict size $extent] tracks"
+puts "drew [dict size $bounds] tracks"
 
-# Place the compensation capacitors above the top channel
-# Their bottom plates are reached by metal3 jogs at staggered heights, the later
-# capacitor's jog lower, so that no jog crosses another capacitor's riser.
-set cap_count [llength $capacitors]
-set cap_bottom [expr {$top + 0.8 * $cap_count + 1.8}]
-set cap_left $rows_left
-set index 0
+# Place the capacitors and run their bottom-plate trunks up into the plates
+# Only capacitor trunks rise past the top channel, so the plates keep clear of every
+# unrelated metal3.
+set cap_bottom [expr {$top + 1.8}]
 foreach name $capacitors {
-    set params [sky130::$generator(c)_defaults]
-    dict set params w [device $name w]
-    dict set params l [device $name l]
-    box values 0 0 0 0
-    magic::gencell sky130::$generator(c) u_$name {*}$params
     select cell u_$name
-    lassign [box_um] x1 y1 x2 y2
-    move to [um $cap_left] [um $cap_bottom]
-    set cap_x($name) [expr {$cap_left + ($x2 - $x1) / 2.0}]
-    set cap_y($name) [expr {$cap_bottom + ($y2 - $y1) / 2.0}]
-    set cap_left [expr {$cap_left + $x2 - $x1 + 3.0}]
-
+    move to [um [expr {$cap_x($name) - $cap_width($name) / 2.0}]] [um $cap_bottom]
+    set cap_y($name) [expr {$cap_bottom + $cap_height($name) / 2.0}]
     set net [device $name source]
-    set jog [expr {$top + 0.8 * ($cap_count - $index)}]
-    set tx $trunk_x($net)
-    set trunk_high($net) [expr {$jog + 0.2 - 0.34}]
-    rect m3 [expr {$tx - 0.2}] [expr {$jog - 0.2}] [expr {$cap_x($name) + 0.2}] [expr {$jog + 0.2}]
-    rect m3 [expr {$cap_x($name) - 0.2}] [expr {$jog - 0.2}] [expr {$cap_x($name) + 0.2}] \
-        [expr {$cap_bottom + 1.0}]
-    incr index
+    set trunk_high($net) [expr {$cap_bottom + 1.0 - 0.34}]
 }
 
 # Join the top plates on metal4 to their trunk
-# The top plate sits left of the cell centre, beside the bottom plate's via3 column.
+# The generated top plate sits 0.73 um left of the cell centre, beside the via3 column
+# that brings the bottom plate up.
 foreach name $capacitors {
     set net [device $name drain]
     set tx $trunk_x($net)
     set trunk_high($net) [expr {max($trunk_high($net), $top + 0.3 - 0.34)}]
     via3 $tx [expr {$top + 0.1}]
     set plate [expr {$cap_x($name) - 0.73}]
-    rect m4 [expr {$tx - 0.2}] [expr {$top - 0.1}] [expr {$plate + 0.2}] [expr {$top + 0.3}]
+    rect m4 [expr {min($tx, $plate) - 0.2}] [expr {$top - 0.1}] \
+        [expr {max($tx, $plate) + 0.2}] [expr {$top + 0.3}]
     rect m4 [expr {$plate - 0.2}] [expr {$top - 0.1}] [expr {$plate + 0.2}] $cap_y($name)
 }
 puts "placed [llength $capacitors] capacitors"
