@@ -33,7 +33,7 @@ set devices {
     MNF2   niso  4     1    1  gpl    vbna   ml    ml
     MNF    niso  4     1    1  gp     vbna   gn    gn
     MPBVP  p     16    2    2  vbp    vbp    vdd   vdd
-    MPBS   p     14.7  4    1  vbps   vbps   vdd   vdd
+    MPBS   p     14.7  4    2  vbps   vbps   vdd   vdd
     MPBNA  p     16    2    2  vbna   vbp    vdd   vdd
     MPBCN  p     16    2    2  vcn    vbp    vdd   vdd
     MPCPB  p     1.2   0.5  1  cpa    vcp    vdd   vdd
@@ -70,19 +70,19 @@ set devices {
 set rows {
     {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNTL MNCNB}
     {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies}}
-    {MNR2 MNF MNF2 RCP RCN}
-    {{split MPXC MPZC dummies} MPRC MPCPT {split MPC1 MPC2} {abba MPI1 MPI2 dummies} MPR2 MPF MPF2}
-    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPBVP MPBS MPBNA MPBCN MPTL MPCPB MPCS}
+    {MNR2 MNF MNF2 RCP RCN CCP CCN}
+    {{split MPXC MPZC dummies} MPRC MPCPT {split MPC1 MPC2} MPCPB MPCS MPTL {abba MPI1 MPI2 dummies} MPR2 MPF MPF2}
+    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPBVP MPBS MPBNA MPBCN}
 }
-set capacitors {CCP CCN}
 
 # Ports
 # The compensation node cc joins this list when the redesign brings it out. The MIM
-# top plates then move from x to cc in the device table, and cc gets its own trunk.
+# top plates then move from x to cc in the device table, and cc gets a trunk of its own
+# like any other net.
 set ports {y x xs z ib vdd vss}
 
 # Drawing rules (um)
-set track_pitch 0.6
+set track_pitch 0.55
 set track_space 0.3
 set trunk_pitch 0.8
 set rows_left 1.0
@@ -246,6 +246,8 @@ proc unit_gap {left right} {
         {niso p} { return 4.2 }
         {n niso} - {niso r} { return 0.5 }
         {n p} - {p r} { return 2.0 }
+        {c c} { return 2.0 }
+        {c n} - {c niso} - {c p} - {c r} { return 1.0 }
         default { return 0 }
     }
 }
@@ -271,7 +273,12 @@ foreach row $rows {
             set unit [dict create inst u[incr serial]_$name kind $type fingers $fingers \
                 nf $nf l [device $name l] body [device $name body]]
             set params [sky130::$generator($type)_defaults]
-            if {$type eq "r"} {
+            if {$type eq "c"} {
+                dict set params w [device $name w]
+                dict set params l [device $name l]
+                dict set unit stripes {}
+                dict set unit gates {}
+            } elseif {$type eq "r"} {
                 dict set params l [device $name l]
                 dict set params hv_guard 1
                 dict set params viagl 100
@@ -338,6 +345,9 @@ proc unit_wires {unit ox oy} {
     set kind [dict get $unit kind]
     set down {}
     set up {}
+    if {$kind eq "c"} {
+        return [list $down $up]
+    }
     if {$kind eq "r"} {
         set reach [expr {[dict get $unit l] / 2.0 + 1.0}]
         lappend down [list $ox [expr {$oy - $reach}] [lindex [dict get $unit stripes] 0]]
@@ -387,25 +397,25 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 }
 
-# Generate the compensation capacitors, to sit above the top channel
-set cap_left $rows_left
-foreach name $capacitors {
-    set params [sky130::$generator(c)_defaults]
-    dict set params w [device $name w]
-    dict set params l [device $name l]
-    box values [um [expr {[incr serial] * 200}]] -500um [um [expr {$serial * 200}]] -500um
-    magic::gencell sky130::$generator(c) u_$name {*}$params
-    select cell u_$name
-    lassign [box_um] x1 y1 x2 y2
-    set cap_width($name) [expr {$x2 - $x1}]
-    set cap_height($name) [expr {$y2 - $y1}]
-    set cap_x($name) [expr {$cap_left + $cap_width($name) / 2.0}]
-    set cap_left [expr {$cap_left + $cap_width($name) + 3.0}]
+# Note where the capacitors sit
+# Their m3 bottom plates keep every other trunk out of their rows and of the channels
+# beside them, because unrelated metal3 must stay 1.34 um from a MIM.
+set capacitors {}
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach unit [lindex $units $r] {
+        if {[dict get $unit kind] ne "c"} continue
+        set name [lindex [dict get $unit fingers] 0]
+        lappend capacitors $name
+        set cap_row($name) $r
+        set cap_x($name) [dict get $unit x]
+        set cap_half($name) [expr {[dict get $unit width] / 2.0}]
+        set cap_rise($name) [expr {[dict get $unit height] / 2.0}]
+    }
 }
 
 # Choose the nets that get a metal3 trunk
 # A net gets one when it lands in more than one zone, is a port or reaches a capacitor.
-# Capacitor nets run up past the top channel, one level beyond every other trunk.
+# A capacitor's nets reach across its row.
 set span [dict create]
 set spread [dict create]
 dict for {key places} $landing {
@@ -420,9 +430,10 @@ dict for {key places} $landing {
 }
 set preferred [dict create]
 foreach name $capacitors {
+    set r $cap_row($name)
     foreach net [list [device $name drain] [device $name source]] {
         lassign [dict get $span $net] low high count
-        dict set span $net [list $low [expr {$row_count + 1}] 2]
+        dict set span $net [list [expr {min($low, $r)}] [expr {max($high, $r + 1)}] 2]
     }
     dict set preferred [device $name source] $cap_x($name)
 }
@@ -465,6 +476,13 @@ foreach net $trunks {
         }
         foreach place $places {
             if {abs($place - $x) < 0.35} { set free 0 }
+        }
+        foreach name $capacitors {
+            set r $cap_row($name)
+            if {$net ne [device $name source] && $low <= $r + 1 && $r <= $high &&
+                abs($x - $cap_x($name)) < $cap_half($name) + 1.6} {
+                set free 0
+            }
         }
         if {$free} break
     }
@@ -565,7 +583,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
     lset units $r $row_list
 }
-puts "placed rows, [format %.2f $top] um up to the capacitors"
+puts "placed rows, [format %.2f $top] um high"
 
 # Draw the deep n-well under MNF
 # Without it the p-well of MNF is the substrate, and its source gn shorts to vss.
@@ -647,32 +665,31 @@ dict for {key range} $bounds {
 }
 puts "drew [dict size $bounds] tracks"
 
-# Place the capacitors and run their bottom-plate trunks up into the plates
-# Only capacitor trunks rise past the top channel, so the plates keep clear of every
-# unrelated metal3.
-set cap_bottom [expr {$top + 1.8}]
+# Join the capacitors to their trunks
+# The bottom-plate trunk runs into the plate. The top plate, 0.73 um left of the cell
+# centre, is reached on metal4 from below, because the generator's via3 column on the
+# right edge carries the bottom plate up to metal4.
 foreach name $capacitors {
-    select cell u_$name
-    move to [um [expr {$cap_x($name) - $cap_width($name) / 2.0}]] [um $cap_bottom]
-    set cap_y($name) [expr {$cap_bottom + $cap_height($name) / 2.0}]
+    set r $cap_row($name)
+    foreach unit [lindex $units $r] {
+        if {[lindex [dict get $unit fingers] 0] eq $name} { set cap_y($name) [dict get $unit y] }
+    }
     set net [device $name source]
-    set trunk_high($net) [expr {$cap_bottom + 1.0 - 0.34}]
-}
+    set trunk_low($net) [expr {min($trunk_low($net), $cap_y($name))}]
+    set trunk_high($net) [expr {max($trunk_high($net), $cap_y($name))}]
 
-# Join the top plates on metal4 to their trunk
-# The generated top plate sits 0.73 um left of the cell centre, beside the via3 column
-# that brings the bottom plate up.
-foreach name $capacitors {
     set net [device $name drain]
     set tx $trunk_x($net)
-    set trunk_high($net) [expr {max($trunk_high($net), $top + 0.3 - 0.34)}]
-    via3 $tx [expr {$top + 0.1}]
+    set feed [expr {$cap_y($name) - $cap_rise($name) - 0.6}]
+    set trunk_low($net) [expr {min($trunk_low($net), $feed)}]
+    set trunk_high($net) [expr {max($trunk_high($net), $feed)}]
+    via3 $tx $feed
     set plate [expr {$cap_x($name) - 0.73}]
-    rect m4 [expr {min($tx, $plate) - 0.2}] [expr {$top - 0.1}] \
-        [expr {max($tx, $plate) + 0.2}] [expr {$top + 0.3}]
-    rect m4 [expr {$plate - 0.2}] [expr {$top - 0.1}] [expr {$plate + 0.2}] $cap_y($name)
+    rect m4 [expr {min($tx, $plate) - 0.2}] [expr {$feed - 0.2}] \
+        [expr {max($tx, $plate) + 0.2}] [expr {$feed + 0.2}]
+    rect m4 [expr {$plate - 0.2}] [expr {$feed - 0.2}] [expr {$plate + 0.2}] $cap_y($name)
 }
-puts "placed [llength $capacitors] capacitors"
+puts "joined [llength $capacitors] capacitors"
 
 # Draw the trunks and label the ports on them
 foreach net $trunks {
