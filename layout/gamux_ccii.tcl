@@ -71,7 +71,7 @@ set rows {
     {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNTL MNCNB}
     {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies}}
     {MNR2 MNF MNF2 RCP RCN CCP CCN}
-    {{split MPXC MPZC dummies} MPRC MPCPT {split MPC1 MPC2} MPCPB MPCS MPTL {abba MPI1 MPI2 dummies} MPR2 MPF MPF2}
+    {{split MPXC MPZC dummies} MPRC MPR2 MPF MPF2 {split MPC1 MPC2} MPCPT MPCPB MPCS MPTL {abba MPI1 MPI2 dummies}}
     {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPBVP MPBS MPBNA MPBCN}
 }
 
