@@ -63,10 +63,11 @@ set devices {
 
 # Rows, bottom to top
 # A plain name is one device in its own guard ring. "abba A B" draws A and B in one
-# diffusion as two-finger units in ABBA order, "split A B" gives each such unit its own
-# ring, and "dummies" adds a dummy finger at both ends. Both need equal sizes and a
-# finger count that is a multiple of 4 (or 1 for split). The X and Z stacks lead their
-# rows, so larger output devices only push the rest of a row to the right.
+# diffusion as two-finger units in ABBA order, and needs a finger count that is a
+# multiple of 4. "split A B" gives each unit its own ring, for devices that share no
+# source or drain, and is common-centroid for multiples of 4 too. "dummies" adds a
+# dummy finger at both ends. The X and Z stacks lead their rows, so larger output
+# devices only push the rest of a row to the right.
 set rows {
     {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNTL MNCNB}
     {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies}}
@@ -236,6 +237,11 @@ proc unit_nets {fingers} {
 }
 
 # Space needed between the outlines of two units in a row
+# An isolated unit's outline is its n-well ring, 0.55 um outside the deep n-well, so
+# 5.4 um keeps deep n-wells 6.3 um apart and 4.2 um keeps them 4.5 um from a PMOS
+# n-well. Separate HV n-wells need 2.0 um. An isolated well keeps 1 um from its
+# neighbours, because nearer than that the thick-oxide marker grown around its ring
+# tap in the top cell disagrees with the one grown in the neighbour's own cell.
 proc unit_gap {left right} {
     set kinds [lsort [list [dict get $left kind] [dict get $right kind]]]
     switch -- $kinds {
@@ -244,7 +250,8 @@ proc unit_gap {left right} {
         }
         {niso niso} { return 5.4 }
         {niso p} { return 4.2 }
-        {n niso} - {niso r} { return 0.5 }
+        {n niso} - {niso r} { return 1.0 }
+        {n r} - {r r} { return 0.5 }
         {n p} - {p r} { return 2.0 }
         {c c} { return 2.0 }
         {c n} - {c niso} - {c p} - {c r} { return 1.0 }
@@ -710,4 +717,13 @@ puts "cell size [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1
 writeall force
 gds write gamux_ccii
 puts "wrote gamux_ccii.mag and gamux_ccii.gds"
+
+# Report Magic's own full-rule DRC count
+# This runs after the GDS is written, because loading the DRC style also switches the
+# CIF output style, and GDS written in it loses the high-po resistor markers.
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "magic drc: [drc listall count total] errors"
 quit -noprompt
