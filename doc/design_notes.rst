@@ -102,3 +102,54 @@ PMOS, body at source. The headroom bench reads 0.929 V for the floating NMOS (L 
 for the floating PMOS at ss_cold, on the schematic. The NMOS estimate was about 50 mV high and the
 PMOS estimate holds. Scratch runs of the L = 0.5 um output devices at ss_cold give 0.962 V and
 1.122 V.
+
+Layout
+------
+
+The conveyor is drawn by ``layout/gamux_ccii.tcl`` from the kit's Magic generators, and
+``make build/layout/gamux_ccii.gds`` draws it alone. The first cut, on the present sizes,
+is 92.0 x 89.6 um, clean in the KLayout and Magic decks and matched by LVS. Its extracted
+wiring (capacitance only, 929 fF in all) loads the main nets as follows.
+
+====  =============
+Net   Wiring (fF)
+====  =============
+gp    43.5
+gn    33.6
+x     57.3
+z     22.0
+====  =============
+
+Ideal wire loads refused by LVS
+   The lvs check fails on the ideal capacitors CWGP and CWGN, the schematic's estimates of
+   the gate line loads (``signoff extract`` alone passes). They leave the schematic when
+   the layout lands. Until then you must delete them from your copy of the schematic
+   before you run the lvs check.
+
+Identical devices dropped
+   Magic will not place a cell on an exact copy of itself. Every device was generated at
+   the origin, so the second and later copies of identical ones (the bias mirrors, the
+   cascode units) were never placed. Each device is now generated at a staging spot of its
+   own and then moved into its row.
+
+MNX and MNZ narrow in LVS
+   LVS read 8 um against 9 um for MNX and MNZ. Tcl divided the integers 9 and 4 to a
+   finger width of 2 um. The finger width is now computed in floating point.
+
+Hairline gaps between n-wells
+   nwell.2a, nwell.8 and hvi.5 fired between PMOS wells that should have abutted. The
+   bounding boxes were read in microns at the staging spots, about 10 mm out, where Magic
+   prints too few digits (6.871 um for 6.87 um), so one well landed 5 nm short of its
+   neighbour. Boxes are now read in internal units.
+
+Thick-oxide marker conflict beside isolated wells
+   The GDS output reported "parent and child disagree on CIF" for HVI where a resistor sat
+   0.5 um from a deep n-well ring. The marker grown around the ring's tap in the top cell
+   differs from the one grown around the resistor's tap in its own cell. Isolated wells now
+   keep 1 um from every neighbour.
+
+Resistors extracted as generic poly
+   With Magic's full-rule DRC run before the GDS was written, LVS found res_generic_po in
+   place of res_high_po. Loading the DRC style also switches the CIF output style, and the
+   GDS written in it lacks the high-po marker. The script now counts DRC errors after the
+   GDS is written.
