@@ -259,6 +259,9 @@ proc unit_gap {left right} {
     }
 }
 
+# Open the cell
+# Magic's start-up cell is renamed rather than left beside it, because writeall cannot
+# save a cell that has no name.
 drc off
 units microns
 snap internal
