@@ -360,6 +360,77 @@ test phase-margin-one-pole {a one-pole loop of gain 100 has 90.6 degrees} -body 
     list [format %.1f $margin] [format %.0f [expr {$unity / 1e6}]]
 } -result {90.6 100}
 
+# Settling to the final value
+test settle-final-exponential {an exponential settles to 2% of its end after ln(50) time constants} -body {
+    lassign [sampled 0 20e-6 20001 {expr {10e-6 * (1.0 - exp(-$x / 1e-6))}}] xs ys
+    measure::settle_final $xs $ys 0.02 0 10e-6 0.05
+} -match near -result {3.912e-6 0.005e-6}
+
+test settle-final-fraction {a 1% band takes ln(100) time constants} -body {
+    lassign [sampled 0 20e-6 20001 {expr {10e-6 * (1.0 - exp(-$x / 1e-6))}}] xs ys
+    measure::settle_final $xs $ys 0.01 0 10e-6 0.05
+} -match near -result {4.605e-6 0.005e-6}
+
+test settle-final-offset {an end 3% off the expected value is the target, not a miss} -body {
+    lassign [sampled 0 20e-6 20001 {expr {10.3e-6 * (1.0 - exp(-$x / 1e-6))}}] xs ys
+    list [format %.3e [measure::settle_final $xs $ys 0.02 1e-6 10e-6 0.05]] [catch {measure::settle $xs $ys 10e-6 0.2e-6 1e-6}]
+} -result {2.912e-06 1}
+
+test settle-final-from-above {a fall from above settles the same way} -body {
+    lassign [sampled 0 20e-6 20001 {expr {9.7e-6 * (1.0 + 2.0 * exp(-$x / 1e-6))}}] xs ys
+    measure::settle_final $xs $ys 0.02 0 10e-6 0.05
+} -match near -result {4.605e-6 0.005e-6}
+
+test settle-final-far {an end 30% off the expected value fails} -body {
+    lassign [sampled 0 20e-6 2001 {expr {13e-6 * (1.0 - exp(-$x / 1e-6))}}] xs ys
+    measure::settle_final $xs $ys 0.02 0 10e-6 0.05
+} -returnCodes error -match glob -result {ends at 1.2999*e-5, outside 5.0% of 10e-6}
+
+test settle-final-dead {a block that never starts fails} -body {
+    lassign [sampled 0 20e-6 2001 {expr {1e-12}}] xs ys
+    measure::settle_final $xs $ys 0.02 0 10e-6 0.05
+} -returnCodes error -match glob -result {ends at 1e-12, outside*}
+
+test settle-final-short {values that do not match the times fail} -body {
+    measure::settle_final {0 1 2} {1 1} 0.02 0 1 0.05
+} -returnCodes error -match glob -result {3 times but 2 values}
+
+# Series branch from an admittance
+proc branch_admittance {resistance capacitance frequency} {
+    set reactance [expr {-1.0 / (2.0 * acos(-1) * $frequency * $capacitance)}]
+    return [measure::cdiv {1.0 0.0} [list $resistance $reactance]]
+}
+
+test series-rc-known {1 kohm in series with 460 fF reads back at 20 MHz} -body {
+    lassign [measure::series_rc [branch_admittance 1e3 460e-15 20e6] 20e6] resistance capacitance
+    list [format %.1f $resistance] [format %.2f [expr {$capacitance * 1e15}]]
+} -result {1000.0 460.00}
+
+test series-rc-frequency {the same branch read at twice the frequency it was taken at is wrong by 2} -body {
+    lassign [measure::series_rc [branch_admittance 1e3 460e-15 20e6] 40e6] resistance capacitance
+    format %.2f [expr {$capacitance * 1e15}]
+} -result 230.00
+
+test series-rc-difference {a branch is the admittance with it less the one without, not the reverse} -body {
+    set shunt {1e-4 2.5e-6}
+    set with [measure::cadd $shunt [branch_admittance 500 200e-15 20e6]]
+    lassign [measure::series_rc [measure::csub $with $shunt] 20e6] resistance capacitance
+    set reversed [catch {measure::series_rc [measure::csub $shunt $with] 20e6}]
+    list [format %.1f $resistance] [format %.2f [expr {$capacitance * 1e15}]] $reversed
+} -result {500.0 200.00 1}
+
+test series-rc-inductive {an inductive branch fails} -body {
+    measure::series_rc {1e-4 -1e-3} 20e6
+} -returnCodes error -match glob -result {branch is not capacitive*}
+
+test series-rc-garbled {a garbled admittance fails} -body {
+    measure::series_rc {nan 1e-6} 20e6
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test series-rc-zero {a zero admittance fails} -body {
+    measure::series_rc {0.0 0.0} 20e6
+} -returnCodes error -match glob -result {complex division by zero}
+
 # Fail on any failed or skipped test
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests

@@ -428,3 +428,33 @@ proc measure::control_levels {select gain} {
     set gcd [expr {$gain >> 1}]
     return [concat $levels [list $gb [expr {!$gb}] $gcd [expr {!$gcd}]]]
 }
+
+# Time from a start until y stays within a fraction of its final value
+# The final value is the last sample, so the record must run well past the settling. It must
+# also lie within a band (a fraction) of the expected value, so that a wrong level fails.
+proc measure::settle_final {xs ys fraction start expected band} {
+    if {[llength $ys] != [llength $xs]} {
+        error "[llength $xs] times but [llength $ys] values"
+    }
+    if {$fraction <= 0 || $band <= 0 || $expected == 0} {
+        error "fraction, band and expected value must be nonzero and the first two positive"
+    }
+    set final [lindex $ys end]
+    if {abs($final - $expected) > $band * abs($expected)} {
+        error "ends at $final, outside [expr {100.0 * $band}]% of $expected"
+    }
+    return [measure::settle $xs $ys $final [expr {$fraction * abs($final)}] $start]
+}
+
+# Series resistance and capacitance of a branch from its admittance at one frequency
+# The admittance is a {re im} pair; a branch that is not capacitive fails.
+proc measure::series_rc {admittance frequency} {
+    if {$frequency <= 0} {
+        error "frequency must be positive"
+    }
+    lassign [measure::cdiv {1.0 0.0} $admittance] resistance reactance
+    if {$reactance >= 0} {
+        error "branch is not capacitive, reactance $reactance ohm"
+    }
+    return [list $resistance [expr {-1.0 / (2.0 * acos(-1) * $frequency * $reactance)}]]
+}
