@@ -87,5 +87,13 @@ alter vxa acmag = 0
 alter vza acmag = 1
 ac lin 3 1 20meg
 wrdata switch_z.txt v(za) i(vza) v(vcma)
-echo "z driven"
+
+* drive z again at gain 1, with the gain-1 capacitor in
+alter vgb dc = 0
+alter vgbb dc = $level
+alter vgcd dc = 0
+alter vgcdb dc = $level
+ac lin 3 1 20meg
+wrdata switch_z_g1.txt v(za) i(vza) v(vcma)
+echo "z driven at gains 4 and 1"
 .endc

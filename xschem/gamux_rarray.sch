@@ -70,14 +70,6 @@ C {lab_pin.sym} 60 590 0 1 {name=l21 lab=well_z}
 C {lab_pin.sym} 20 620 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 60 650 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 60 620 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/diode.sym} 200 480 0 0 {name=DZ
-model=diode_pw2nd_05v5
-area=158
-perim=52
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
-spiceprefix=X}
-C {lab_pin.sym} 200 450 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 200 510 0 1 {name=l26 lab=well_z}
 T {RZ} 30 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 420 0 0 0 {name=RA1
 L=42.64
@@ -119,14 +111,6 @@ C {lab_pin.sym} 480 590 0 1 {name=l41 lab=well_a}
 C {lab_pin.sym} 440 620 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 480 650 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 480 620 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/diode.sym} 620 480 0 0 {name=DA
-model=diode_pw2nd_05v5
-area=158
-perim=52
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
-spiceprefix=X}
-C {lab_pin.sym} 620 450 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 620 510 0 1 {name=l46 lab=well_a}
 T {RA} 450 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 840 0 0 0 {name=RB1
 L=42.64
@@ -168,14 +152,6 @@ C {lab_pin.sym} 900 590 0 1 {name=l61 lab=well_b}
 C {lab_pin.sym} 860 620 0 0 {name=l62 lab=gb_b}
 C {lab_pin.sym} 900 650 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 900 620 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/diode.sym} 1040 480 0 0 {name=DB
-model=diode_pw2nd_05v5
-area=158
-perim=52
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
-spiceprefix=X}
-C {lab_pin.sym} 1040 450 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1040 510 0 1 {name=l66 lab=well_b}
 T {RB} 870 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1260 0 0 0 {name=RC1
 L=42.64
@@ -217,14 +193,6 @@ C {lab_pin.sym} 1320 590 0 1 {name=l81 lab=well_c}
 C {lab_pin.sym} 1280 620 0 0 {name=l82 lab=gcd_b}
 C {lab_pin.sym} 1320 650 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1320 620 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/diode.sym} 1460 480 0 0 {name=DC
-model=diode_pw2nd_05v5
-area=158
-perim=52
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
-spiceprefix=X}
-C {lab_pin.sym} 1460 450 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 1460 510 0 1 {name=l86 lab=well_c}
 T {RC} 1290 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 1680 0 0 0 {name=RD1
 L=42.64
@@ -266,14 +234,6 @@ C {lab_pin.sym} 1740 590 0 1 {name=l101 lab=well_d}
 C {lab_pin.sym} 1700 620 0 0 {name=l102 lab=gcd_b}
 C {lab_pin.sym} 1740 650 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1740 620 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/diode.sym} 1880 480 0 0 {name=DD
-model=diode_pw2nd_05v5
-area=158
-perim=52
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"
-spiceprefix=X}
-C {lab_pin.sym} 1880 450 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 1880 510 0 1 {name=l106 lab=well_d}
 T {RD} 1710 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2100 0 0 0 {name=RDR1
 L=42.64
@@ -304,12 +264,12 @@ T {Body switches 1/0.5: they carry only
 junction leakage. Well to vcm when on,
 to vss when off, so the well never
 forward-biases against sw_* or vcm.} 640 -330 0 0 0.25 0.25 {}
-T {Isolated p-well 10 x 15.8 um per switch
-(switch, body switch, tap) over deep
-n-well at vdd. The well diodes set
-rs_int=0 because the kit's series
-resistance, scaled by an area in um2,
-becomes 7 pohm and corrupts the solution.} 1080 -330 0 0 0.25 0.25 {}
+T {Isolated p-well per switch (switch, body
+switch, tap) over deep n-well at vdd. The
+well junctions carry no device here,
+because Magic extracts none from the
+layout; their capacitance comes with the
+extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
 C {capa.sym} 2300 330 0 0 {name=CX m=1 value=10f footprint=1206 device="estimated wire load, x across the array"}
 C {lab_pin.sym} 2300 300 0 1 {name=l113 lab=x}
 C {lab_pin.sym} 2300 360 0 1 {name=l114 lab=vss}
@@ -318,3 +278,25 @@ C {lab_pin.sym} 2400 300 0 1 {name=l115 lab=z}
 C {lab_pin.sym} 2400 360 0 1 {name=l116 lab=vss}
 T {wire estimates,
 60 um of met1 each} 2260 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
+C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2600 130 0 1 {name=l119 lab=bot_g1}
+C {lab_pin.sym} 2560 160 0 0 {name=l120 lab=gb_b}
+C {lab_pin.sym} 2600 190 0 1 {name=l121 lab=vcm}
+C {lab_pin.sym} 2600 160 0 1 {name=l122 lab=vss}
+T {Gain-1 capacitor, CG's side (W = L) is the
+value to retune: 15 um (460 fF) sets
+R_Z C_Z equal to R_X C_X at gain 1 for the
+conveyor of this cut (Vz/Vx flat within
+0.3 dB to 40 MHz). The layout script
+draws the same side. MG 14/0.5, two
+fingers on one drain: 0.5 kohm at tt,
+0.9 kohm at ss_hot, and about 7 fF on z
+when off. Its source is vcm, so the
+floating plate swings about vcm at gains
+2 and 4 and never forward-biases.} 2500 -330 0 0 0.25 0.25 {}

@@ -76,6 +76,7 @@ measure::run {
         switch_x_g2.txt cx_g2_ff rx_g2_ohm
         switch_x_g4.txt cx_g4_ff rx_g4_ohm
         switch_z.txt cz_ff rz_ohm
+        switch_z_g1.txt cz_g1_ff rz_g1_ohm
     } {
         set rows [measure::table [file join $folder $file] 7]
         set low [lindex $rows 0]
@@ -89,5 +90,11 @@ measure::run {
         lassign $low f vr vi ir ii cr ci
         set impedance [measure::cdiv [list [expr {$vr - $cr}] [expr {$vi - $ci}]] [list [expr {-$ir}] [expr {-$ii}]]]
         measure::emit $resistance [lindex $impedance 0] %.1f
+        set pin($capacitance) $admittance
     }
+
+    # Split the gain-1 branch out of the z admittance, the capacitor and its switch in series
+    lassign [measure::series_rc [measure::csub $pin(cz_g1_ff) $pin(cz_ff)] 20e6] resistance capacitance
+    measure::emit cg_ff [expr {$capacitance * 1e15}] %.2f
+    measure::emit rg_ohm $resistance %.1f
 }
