@@ -33,19 +33,23 @@ cbuf_slow buf_slow 0 0.5p
 
 .control
 set wr_singlescale
-save v(sup_fast) i(vgain_fast) i(vbuf_fast) i(vmeter_fast) @m.xfast.xmpk.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ v(sup_slow) i(vgain_slow) i(vbuf_slow) i(vmeter_slow) @m.xslow.xmpk.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(sup_fast) i(vgain_fast) i(vbuf_fast) i(vmeter_fast) v(ib_fast)
++ @m.xfast.xmpk.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xfast.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
++ v(sup_slow) i(vgain_slow) i(vbuf_slow) i(vmeter_slow) v(ib_slow)
++ @m.xslow.xmpk.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xslow.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * run each ramp with 4000 steps at most
 let stop = 60e-6
 let step = stop / 4000
 tran $&step $&stop 0 $&step
 wrdata startup_fast.txt v(sup_fast) i(vgain_fast) i(vbuf_fast) @m.xfast.xmpk.msky130_fd_pr__pfet_g5v0d10v5[id] i(vmeter_fast)
++ v(ib_fast) @m.xfast.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
 echo "fast ramp done"
 
 let stop = 1.06e-3
 let step = stop / 8000
 tran $&step $&stop 0 $&step
 wrdata startup_slow.txt v(sup_slow) i(vgain_slow) i(vbuf_slow) @m.xslow.xmpk.msky130_fd_pr__pfet_g5v0d10v5[id] i(vmeter_slow)
++ v(ib_slow) @m.xslow.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id]
 echo "slow ramp done"
 .endc
