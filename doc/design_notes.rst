@@ -7,12 +7,15 @@ from schematic simulations unless an entry says otherwise.
 Resistor array
 --------------
 
-Phantom current in the switch wells
-   The first array netlist lifted each on-switch's p-well 0.13 V above vcm and drew about 25 uA
-   into it, and a lone well diode would not converge. The PDK's p-well to deep n-well diode divides
-   its series resistance by the area, which the PDK's scale option gives in um^2, so the series
-   resistance came out near 7 pohm and roundoff did the rest. Each well diode now sets
-   ``rs_int=0``, as the PDK's own ESD diode does, and the schematic says why.
+Well diodes left out of the schematic
+   The first netlist modelled each switch's isolated p-well junction with a diode_pw2nd_05v5 to
+   vdd. Magic extracts that device only where an n-diffusion diode is drawn, never from a well
+   junction, so the layout could never match such a schematic. The diodes were removed rather than
+   drawn. The junction is reverse biased in every state (deep n-well at vdd, well at vcm or vss),
+   and the MOS models already carry each switch's drain and source junctions to its well, which
+   the switch bench watches (well_forward_mv). This also retires the ``rs_int=0`` workaround: the
+   PDK divides the diode's series resistance by an area that its scale option gives in um^2, so it
+   came out near 7 pohm and had lifted each on-switch's well 0.13 V above vcm.
 
 Switch chord resistance spread over 2%
    A 44 um switch met the 2% spread of chord resistance from 30 to 120 uA on its own, but gave
@@ -20,8 +23,51 @@ Switch chord resistance spread over 2%
    source, which takes overdrive from switches whose gates sit at vdd. The switches were widened
    to 56 um, which gives 1.66% at ss_cold and ss_hot (bench switch).
 
+Gain-1 peaking
+   With nothing switched onto z, the gain-4 to gain-1 bandwidth ratio read 0.39 at ff_cold and
+   0.45 at ss_hot (bench ac). The Z copy conveys the current into the capacitance on x, so Vz/Vx
+   at gain 1 has a zero at 1/(2π R_X C_X) and rose 3.6 to 6.8 dB by 40 MHz. A MIM capacitor (CG) from
+   z to a bottom plate, which MG switches to vcm at gain 1 only, now sets R_Z C_Z equal to
+   R_X C_X there. Its side was chosen for a flat Vz/Vx at gain 1, within 0.3 dB up to 40 MHz at
+   every corner. With the conveyor of this cut, whose two 133 fF compensation capacitors sit on x,
+   that is 15 um (about 460 fF), and the ratio is 0.85 to 0.96.
+
+   When the conveyor changes, you retune only this side: W = L of CG in gamux_rarray.sch and the
+   same value in layout/gamux_rarray.tcl. Less capacitance on x needs a smaller capacitor. The
+   switch bench prints the capacitor as it sits in circuit (cg_ff), its switch's series
+   resistance (rg_ohm) and the load it leaves on z at gains 2 and 4 (cz_ff).
+
+Bottom-plate switch too weak
+   MG's source is vcm, so that the floating plate swings about vcm at gains 2 and 4 and never
+   forward-biases its drain, and its body is vss, which leaves it 1.5 V of gate drive at 3.0 V. A
+   4 um switch then had about 3.4 kohm at ss_hot, and its zero in the capacitor branch pulled
+   Vz/Vx 0.3 dB low at 20 MHz at ss_hot while tt stayed flat. At 14/0.5 in two fingers about one
+   drain it has 0.9 kohm at ss_hot and adds about 7 fF to z when off (cz_ff 26.7 fF against 20.2
+   fF at tt, bench switch).
+
+Gain-1 bandwidth at ss_hot
+   Once the peaking is gone, gain 1 is only as fast as the conveyor's X follower, 18.1 MHz at
+   ss_hot (bench ac) against the 20 MHz floor, while gain 4 reads 16.2 MHz there. Both are set by
+   the conveyor's X loop, which the conveyor's redesign raises. The capacitor is then retuned as
+   above.
+
 Bias block
 ----------
+
+Pin two gate-source drops up
+   The first input mirror stacked two diodes (MN0C over MN0), so ib sat at 2.33 V at tt and
+   2.49 V at ss_cold, which left 0.5 V to a source from vdd at 3.0 V. The input is now a
+   wide-swing cascode. ib drives the gates of MN0 and MN1 directly, and the cascodes MN0C and
+   MN1C take their gate from a line of their own, vcn, which MP5 makes in MNCB over MNCR. The pin
+   sits at 1.03 to 1.13 V (bench startup, ib_pin_v, highest at ss_cold), and the outputs stay
+   within 0.1% of 10 and 15 uA at every corner.
+
+Cascode line with no start
+   vcn comes from the PMOS mirror, which takes its current through the cascodes that vcn biases.
+   With vcn at vss the pin current had nowhere to go, and the block stayed off (bench startup, tt,
+   ib_gain ended at 0 uA). MSU, an NMOS diode from ib to vcn, now feeds the pin current into vcn
+   until the cascodes conduct. Running, ib sits 0.4 to 0.6 V below vcn, so MSU is off and carries
+   under 0.1 pA.
 
 Start-up leg that never fired
    The first start-up device had its gate on the ib diode and its source on the loop's diode node.
@@ -32,9 +78,16 @@ Start-up leg that never fired
 
 Output mismatch
    The first mirror sizes gave 3% sigma on each output over 24 mismatch seeds at tt, mostly from
-   the shared NMOS copy. The NMOS and PMOS mirror devices were lengthened, which gives 1.0 to 1.1%
-   sigma (scratch runs, 24 seeds). The start-up bench runs no samples, and at this spread about one
-   part in twenty would miss its 2% settling band.
+   the shared NMOS copy. The NMOS and PMOS mirror devices were lengthened, which gives about 1.2%
+   sigma on both outputs over 30 samples at tt (ib_gain 9.85 to 10.24 uA, ib_buf 14.75 to
+   15.35 uA).
+
+Settling band under mismatch
+   The start-up bench timed each output into 2% of its intended current, so 4 of 30 mismatch
+   samples at tt never settled by that measure. It now times each output into 2% of its own final
+   value, as the specification defines settling, and fails any run whose final current lies more
+   than 5% from its intended value. All 30 samples settle before the supply reaches 90% (row
+   startup_mismatch).
 
 Control and multiplexer
 -----------------------
