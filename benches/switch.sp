@@ -35,10 +35,7 @@ vxz xz mid dc 0
 
 .control
 set wr_singlescale
-save v(vdd) v(vcm) v(xdut.sw_z) v(xdut.sw_a) v(xdut.sw_b) v(xdut.sw_c) v(xdut.sw_d)
-+ @m.xdut.xmz.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xma.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xmb.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xmd.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vdd) v(vcm) v(x) v(z) v(xdut.sw_z) v(xdut.sw_a) v(xdut.sw_b) v(xdut.sw_c) v(xdut.sw_d)
 + v(xa) v(za) v(vcma) i(vxa) i(vza) v(vcmz)
 + v(xswing.well_z) v(xswing.well_a) v(xswing.well_b) v(xswing.well_c) v(xswing.well_d)
 + v(xswing.sw_z) v(xswing.sw_a) v(xswing.sw_b) v(xswing.sw_c) v(xswing.sw_d)
@@ -49,10 +46,12 @@ let supply = v(vdd)
 set level = $&supply
 
 * sweep R_Z alone, then x at gain 1 for unit A
+* The unit ends are written instead of device currents, so that an extracted array, whose
+* devices are renumbered, runs the same deck.
 dc iz -130u 130u 2u
-wrdata switch_chord_z.txt v(xdut.sw_z) v(vcm) @m.xdut.xmz.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata switch_chord_z.txt v(z) v(xdut.sw_z) v(vcm)
 dc ix -130u 130u 2u
-wrdata switch_chord_a.txt v(xdut.sw_a) v(vcm) @m.xdut.xma.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata switch_chord_a.txt v(x) v(xdut.sw_a) v(vcm)
 dc vxz -1.2 1.2 0.02
 wrdata switch_well_g1.txt v(vcmz)
 + v(xswing.well_z) v(xswing.well_a) v(xswing.well_b) v(xswing.well_c) v(xswing.well_d)
@@ -64,7 +63,7 @@ wrdata switch_x_g1.txt v(xa) i(vxa) v(vcma)
 alter vgb dc = $level
 alter vgbb dc = 0
 dc ix -260u 260u 4u
-wrdata switch_chord_b.txt v(xdut.sw_b) v(vcm) @m.xdut.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata switch_chord_g2.txt v(x) v(xdut.sw_a) v(xdut.sw_b) v(vcm)
 ac lin 3 1 20meg
 wrdata switch_x_g2.txt v(xa) i(vxa) v(vcma)
 
@@ -72,8 +71,7 @@ wrdata switch_x_g2.txt v(xa) i(vxa) v(vcma)
 alter vgcd dc = $level
 alter vgcdb dc = 0
 dc ix -520u 520u 8u
-wrdata switch_chord_c.txt v(xdut.sw_c) v(vcm) @m.xdut.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
-wrdata switch_chord_d.txt v(xdut.sw_d) v(vcm) @m.xdut.xmd.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata switch_chord_g4.txt v(x) v(xdut.sw_a) v(xdut.sw_b) v(xdut.sw_c) v(xdut.sw_d) v(vcm)
 dc vxz -1.2 1.2 0.02
 wrdata switch_well_g4.txt v(vcmz)
 + v(xswing.well_z) v(xswing.well_a) v(xswing.well_b) v(xswing.well_c) v(xswing.well_d)

@@ -9,27 +9,66 @@ proc chord_at {currents voltages current} {
 
 measure::run {
     set folder [measure::folder]
-    set units {z a b c d}
     set levels {30 60 120}
+
+    # Take the unit resistance from unit A alone at gain 1, where x drives it with a known current
+    # The res_high_po model is linear, so every unit then carries its own drop over this value.
+    set rows [measure::table [file join $folder switch_chord_a.txt] 4]
+    set ratios {}
+    foreach row $rows {
+        lassign $row drive x node vcm
+        if {abs($drive) >= 10e-6} {
+            lappend ratios [expr {($x - $node) / $drive}]
+        }
+    }
+    set unit [expr {[tcl::mathfunc::max {*}$ratios] / 2.0 + [tcl::mathfunc::min {*}$ratios] / 2.0}]
+    puts "unit resistance [format %.1f $unit] ohm from unit A at gain 1"
+
+    # Collect each switch's current and chord voltage
+    # R_Z and unit A carry the drive itself. At gains 2 and 4 each unit's current is its drop over
+    # the unit resistance, and the currents must add up to the drive.
+    set chords [dict create]
+    foreach row [measure::table [file join $folder switch_chord_z.txt] 4] {
+        lassign $row drive z node vcm
+        dict lappend chords z [list $drive [expr {$node - $vcm}]]
+    }
+    foreach row $rows {
+        lassign $row drive x node vcm
+        dict lappend chords a [list $drive [expr {$node - $vcm}]]
+    }
+    foreach {file names} {switch_chord_g2.txt {a b} switch_chord_g4.txt {a b c d}} {
+        set count [llength $names]
+        foreach row [measure::table [file join $folder $file] [expr {$count + 3}]] {
+            set drive [lindex $row 0]
+            set x [lindex $row 1]
+            set vcm [lindex $row end]
+            set total 0.0
+            foreach name $names node [lrange $row 2 end-1] {
+                set current [expr {($x - $node) / $unit}]
+                set total [expr {$total + $current}]
+                if {$name ne "a"} {
+                    dict lappend chords $name [list $current [expr {$node - $vcm}]]
+                }
+            }
+            if {abs($total - $drive) > 1e-3 * abs($drive) + 1e-9} {
+                error "$file: unit currents add up to $total A against a drive of $drive A"
+            }
+        }
+    }
 
     # Split each switch's sweep by direction, current rising
     set spread_worst 0.0
     set spread_name ""
-    foreach unit $units {
-        set rows [measure::table [file join $folder switch_chord_$unit.txt] 4]
+    foreach name {z a b c d} {
         set forward {}
         set reverse {}
-        foreach row $rows {
-            lassign $row sweep node reference id
-            set across [expr {$node - $reference}]
-            # Take the direction from the chord voltage, because the model reports id of a
-            # reversed switch as a positive number
-            set current [expr {abs($id)}]
-            if {$current < 1e-6} continue
+        foreach pair [dict get $chords $name] {
+            lassign $pair current across
+            if {abs($current) < 1e-6} continue
             if {$across > 0} {
-                lappend forward [list $current $across]
+                lappend forward [list [expr {abs($current)}] $across]
             } else {
-                lappend reverse [list $current [expr {-$across}]]
+                lappend reverse [list [expr {abs($current)}] [expr {-$across}]]
             }
         }
         foreach direction {forward reverse} suffix {"" _rev} {
@@ -39,7 +78,7 @@ measure::run {
             set values {}
             foreach level $levels {
                 set ron [chord_at $currents $voltages [expr {$level * 1e-6}]]
-                measure::emit ron_${unit}_${level}${suffix}_ohm $ron %.2f
+                measure::emit ron_${name}_${level}${suffix}_ohm $ron %.2f
                 lappend values $ron
             }
             set low [tcl::mathfunc::min {*}$values]
@@ -47,7 +86,7 @@ measure::run {
             set spread [expr {100.0 * ($high - $low) / $low}]
             if {$spread > $spread_worst} {
                 set spread_worst $spread
-                set spread_name "$unit $direction"
+                set spread_name "$name $direction"
             }
         }
     }
