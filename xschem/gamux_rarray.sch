@@ -270,15 +270,7 @@ well junctions carry no device here,
 because Magic extracts none from the
 layout; their capacitance comes with the
 extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
-C {capa.sym} 2300 330 0 0 {name=CX m=1 value=10f footprint=1206 device="estimated wire load, x across the array"}
-C {lab_pin.sym} 2300 300 0 1 {name=l113 lab=x}
-C {lab_pin.sym} 2300 360 0 1 {name=l114 lab=vss}
-C {capa.sym} 2400 330 0 0 {name=CZ m=1 value=10f footprint=1206 device="estimated wire load, z across the array"}
-C {lab_pin.sym} 2400 300 0 1 {name=l115 lab=z}
-C {lab_pin.sym} 2400 360 0 1 {name=l116 lab=vss}
-T {wire estimates,
-60 um of met1 each} 2260 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
@@ -290,11 +282,11 @@ C {lab_pin.sym} 2560 160 0 0 {name=l120 lab=gb_b}
 C {lab_pin.sym} 2600 190 0 1 {name=l121 lab=vcm}
 C {lab_pin.sym} 2600 160 0 1 {name=l122 lab=vss}
 T {Gain-1 capacitor, CG's side (W = L) is the
-value to retune: 15 um (460 fF) sets
-R_Z C_Z equal to R_X C_X at gain 1 for the
-conveyor of this cut (Vz/Vx flat within
-0.3 dB to 40 MHz). The layout script
-draws the same side. MG 14/0.5, two
+value to retune: 15.5 um (490 fF) sets
+R_Z C_Z equal to R_X C_X at gain 1 on the
+extracted array, for the conveyor of this
+cut (Vz/Vx flat within 0.25 dB to 40 MHz).
+The layout script draws the same side. MG 14/0.5, two
 fingers on one drain: 0.5 kohm at tt,
 0.9 kohm at ss_hot, and about 7 fF on z
 when off. Its source is vcm, so the
