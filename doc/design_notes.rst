@@ -26,14 +26,15 @@ Switch chord resistance spread over 2%
 Gain-1 peaking
    With nothing switched onto z, the gain-4 to gain-1 bandwidth ratio read 0.39 at ff_cold and
    0.45 at ss_hot (bench ac). The Z copy conveys the current into the capacitance on x, so Vz/Vx
-   at gain 1 has a zero at 1/(2π R_X C_X) and rose 3.6 to 6.8 dB by 40 MHz. A MIM capacitor (CG) from
-   z to a bottom plate, which MG switches to vcm at gain 1 only, now sets R_Z C_Z equal to
-   R_X C_X there. Its side was chosen for a flat Vz/Vx at gain 1, within 0.3 dB up to 40 MHz at
-   every corner. With the conveyor of this cut, whose two 133 fF compensation capacitors sit on x,
-   that is 15 um (about 460 fF), and the ratio is 0.85 to 0.96.
+   at gain 1 has a zero at 1/(2π R_X C_X), and it rose 3.6 to 6.8 dB by 40 MHz. A MIM capacitor
+   (CG) from z to a bottom plate, which MG switches to vcm at gain 1 only, now sets R_Z C_Z equal
+   to R_X C_X there. Its side was chosen for a flat Vz/Vx at gain 1, within 0.25 dB up to 40 MHz
+   at every corner on the extracted array. With the conveyor of this cut, whose two 133 fF
+   compensation capacitors sit on x, that is 15.5 um (about 490 fF), and the ratio is 0.84 to 0.97
+   extracted.
 
-   When the conveyor changes, you retune only this side: W = L of CG in gamux_rarray.sch and the
-   same value in layout/gamux_rarray.tcl. Less capacitance on x needs a smaller capacitor. The
+   When the conveyor changes, you retune only this side: W = L of CG in gamux_rarray.sch and
+   ``cap_side`` in layout/gamux_rarray.tcl. Less capacitance on x needs a smaller capacitor. The
    switch bench prints the capacitor as it sits in circuit (cg_ff), its switch's series
    resistance (rg_ohm) and the load it leaves on z at gains 2 and 4 (cz_ff).
 
@@ -42,14 +43,39 @@ Bottom-plate switch too weak
    forward-biases its drain, and its body is vss, which leaves it 1.5 V of gate drive at 3.0 V. A
    4 um switch then had about 3.4 kohm at ss_hot, and its zero in the capacitor branch pulled
    Vz/Vx 0.3 dB low at 20 MHz at ss_hot while tt stayed flat. At 14/0.5 in two fingers about one
-   drain it has 0.9 kohm at ss_hot and adds about 7 fF to z when off (cz_ff 26.7 fF against 20.2
-   fF at tt, bench switch).
+   drain it has 0.9 kohm at ss_hot and adds about 7 fF to z when off on the schematic (bench
+   switch, tt).
 
 Gain-1 bandwidth at ss_hot
-   Once the peaking is gone, gain 1 is only as fast as the conveyor's X follower, 18.1 MHz at
-   ss_hot (bench ac) against the 20 MHz floor, while gain 4 reads 16.2 MHz there. Both are set by
-   the conveyor's X loop, which the conveyor's redesign raises. The capacitor is then retuned as
-   above.
+   Once the peaking is gone, gain 1 is only as fast as the conveyor's X follower, 17.8 MHz at
+   ss_hot (bench ac, extracted) against the 20 MHz floor, while gain 4 reads 16.1 MHz there. Both
+   are set by the conveyor's X loop, which the conveyor's redesign raises. The capacitor is then
+   retuned as above.
+
+Switch bench on the extracted array
+   The switch bench took each switch's current from the device's own drain current, and the
+   extracted netlist renumbers its devices, so the bench could not run on the drawn array. It now
+   takes the unit resistance from unit A alone at gain 1, where x carries a known current, and
+   each unit's current at gains 2 and 4 from its own drop. The kit's res_high_po model is linear,
+   and the bench fails when the unit currents do not add up to the drive within 0.1%.
+
+Units C and D without names
+   Units C and D are alike in every connection, so LVS matched them only up to a swap, and the
+   extraction kept layout names for their switch and well nets, which the benches probe. The
+   layout now names sw_c, sw_d, well_c, well_d and the mid nets on metal in the top cell.
+
+X-pin capacitance of the drawn array
+   The extracted array carries 210 fF on x at gain 1 against 157 fF on the schematic (bench
+   switch, tt), mostly from the metal2 routes to the far switches of the off units B, C and D,
+   which hang on x through 10 kohm. With the 15 um capacitor chosen on the schematic, the ratio
+   fell from 0.85 to 0.81 at ff_cold (bench ac). The side was retuned on the extracted array to
+   15.5 um. The switch row is 100 um wide because of the 6.3 um deep n-well spacing, and a shared
+   deep n-well with an n-well strip between the switch wells would shorten these routes.
+
+Stale cells in the layout build
+   Magic's load reads any gamux_rarray.mag that an earlier run left in build/layout, and the
+   script then drew over it, so moved wires stayed behind and Magic's DRC found metal2 spacing
+   errors at their old places. The script now deletes its own two cells before it draws.
 
 Bias block
 ----------
