@@ -49,7 +49,7 @@ test: | tools
 
 # Run the whole channel at the typical corner
 # The table is printed even when a row misses, and the target then fails.
-channel: netlist
+channel: netlist layout
 	@status=0; \
 	for bench in scan ac; do \
 	  echo "signoff sim signoff/gamux.toml $$bench --corner tt"; \
@@ -60,7 +60,7 @@ channel: netlist
 	exit $$status
 
 # Sign off every configuration, then list what is open
-check: netlist test
+check: netlist layout test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
