@@ -1,7 +1,9 @@
 # gamux_rarray layout
 
-# Side of the gain-1 MIM capacitor in um, the same as CG in xschem/gamux_rarray.sch
+# Sides of the gain-1 MIM capacitor at z and the gain-4 one at x in um, the same as CG and CX4
+# in xschem/gamux_rarray.sch
 set cap_side 15.5
+set cap4_side 15.5
 
 # Set the box and paint a rectangle, corners in um
 proc area {x1 y1 x2 y2} {
@@ -198,6 +200,25 @@ foreach {unit index track} {z 7 3.0 a 8 2.2 b 9 1.4 c 10 2.2 d 11 3.0} {
     name sw_$unit metal2 $x $track
 }
 
+# Place a capacitor switch and join its sources, gate and tap ring
+# Its drain is left for the bottom plate, at 3 um above the device origin.
+proc cap_switch {gx gy} {
+    device sky130_fd_pr__nfet_g5v0d10v5 {w 7 l 0.5 nf 2} $gx $gy
+    set source_y [expr {$gy - 3.0}]
+    set pads_y [expr {$gy - 3.775}]
+    set gate_x [expr {$gx + 1.2}]
+    foreach x {-0.79 0.79} {
+        vias [expr {$gx + $x}] $source_y 2
+    }
+    wire m2 0.4 [expr {$gx - 0.97}] $source_y [expr {$gx + 0.97}] $source_y
+    wire m1 0.23 [expr {$gx - 0.625}] $pads_y [expr {$gate_x + 0.15}] $pads_y
+    wire m1 0.3 $gate_x $pads_y $gate_x [expr {$gy - 5.5}]
+    vias $gate_x [expr {$gy - 5.5}] 2
+    mcon [expr {$gx - 1.46}] $gy
+    wire m1 0.3 [expr {$gx - 1.46}] $gy [expr {$gx - 2.0}] $gy
+    vias [expr {$gx - 2.0}] $gy 2
+}
+
 # Place the gain-1 capacitor and its switch
 set cap_x -38.0
 set cap_y $array_y
@@ -205,7 +226,7 @@ set cap_half [expr {$cap_side / 2.0}]
 set cap_box [device sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cap_x $cap_y 180]
 set gx -50.0
 set gy $switch_y
-device sky130_fd_pr__nfet_g5v0d10v5 {w 7 l 0.5 nf 2} $gx $gy
+cap_switch $gx $gy
 
 # Route z to the top plate
 set z_y 3.5
@@ -223,22 +244,24 @@ wire m2 0.4 $plate_x 0.5 $gx 0.5 $gx [expr {$gy + 3.0}]
 vias $gx [expr {$gy + 3.0}] 2
 name bot_g1 metal2 $gx 0.5
 
-# Join the switch's sources and gates
-set source_y [expr {$gy - 3.0}]
-set pads_y [expr {$gy - 3.775}]
-set gate_x [expr {$gx + 1.2}]
-foreach x {-0.79 0.79} {
-    vias [expr {$gx + $x}] $source_y 2
-}
-wire m2 0.4 [expr {$gx - 0.97}] $source_y [expr {$gx + 0.97}] $source_y
-wire m1 0.23 [expr {$gx - 0.625}] $pads_y [expr {$gate_x + 0.15}] $pads_y
-wire m1 0.3 $gate_x $pads_y $gate_x [expr {$gy - 5.5}]
-vias $gate_x [expr {$gy - 5.5}] 2
+# Place the gain-4 capacitor at x and its switch, mirrored on the right of the array
+set cap4_x 38.0
+set cap4_half [expr {$cap4_side / 2.0}]
+set cap4_box [device sky130_fd_pr__cap_mim_m3_1 [list w $cap4_side l $cap4_side] $cap4_x $cap_y]
+set gx4 56.0
+cap_switch $gx4 $gy
 
-# Tie the switch's tap ring to vss
-mcon [expr {$gx - 1.46}] $gy
-wire m1 0.3 [expr {$gx - 1.46}] $gy [expr {$gx - 2.0}] $gy
-vias [expr {$gx - 2.0}] $gy 2
+# Route x to the top plate on metal4, under the array's pads
+vias [strip 5] $x_y 4
+wire m4 0.6 [strip 5] $x_y 32.0 $x_y 32.0 [expr {$cap_y - $cap4_half + 1.0}]
+
+# Route the bottom plate to its switch
+set plate4_x [expr {[lindex $cap4_box 2] - 0.26}]
+wire m4 0.48 $plate4_x [expr {$cap_y - $cap4_half}] $plate4_x 0.5
+vias $plate4_x 0.5 4
+wire m2 0.4 $plate4_x 0.5 $gx4 0.5 $gx4 [expr {$gy + 3.0}]
+vias $gx4 [expr {$gy + 3.0}] 2
+name bot_g4 metal2 $gx4 0.5
 
 # Run the rails on metal3
 set rails {
@@ -246,7 +269,7 @@ set rails {
     gb -26.6 0.6 gb_b -27.8 0.6 gcd -29.0 0.6 gcd_b -30.2 0.6
 }
 foreach {net y width} $rails {
-    set right [expr {$net eq "vss" ? 52.5 : 50.5}]
+    set right [expr {$net eq "vss" ? 61.0 : 58.5}]
     wire m3 $width -52.5 $y $right $y
     set rail($net) $y
 }
@@ -266,15 +289,18 @@ foreach {unit x} $switches {
     drop [expr {$x + 6.2}] $bottom $gate_b
     drop [expr {$x + 8.0}] $bottom $gate
 }
-drop $gx $source_y vcm
-drop $gate_x [expr {$gy - 5.5}] gb_b
-drop [expr {$gx - 2.0}] $gy vss
+foreach {x gate} [list $gx gb_b $gx4 gcd] {
+    drop $x [expr {$gy - 3.0}] vcm
+    drop [expr {$x + 1.2}] [expr {$gy - 5.5}] $gate
+    drop [expr {$x - 2.0}] $gy vss
+}
 
 # Tie the array's tap ring to vss
+# It drops on metal2 beyond the gain-4 switch, because a metal3 drop would cross the vcm rail.
 mcon $ring_x $array_y
-wire m1 0.3 $ring_x $array_y 52.0 $array_y
-vias 52.0 $array_y 3
-wire m3 0.4 52.0 $array_y 52.0 $rail(vss)
+wire m1 0.3 $ring_x $array_y 60.5 $array_y
+vias 60.5 $array_y 2
+drop 60.5 $array_y vss
 
 # Label the ports in the schematic's order
 name x metal1 -10.0 $x_y 1

@@ -292,3 +292,20 @@ fingers on one drain: 0.5 kohm at tt,
 when off. Its source is vcm, so the
 floating plate swings about vcm at gains
 2 and 4 and never forward-biases.} 2500 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 1 {name=l123 lab=x}
+C {lab_pin.sym} 2900 30 0 1 {name=l124 lab=bot_g4}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=MG4 L=0.5 W=14 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2900 130 0 1 {name=l125 lab=bot_g4}
+C {lab_pin.sym} 2860 160 0 0 {name=l126 lab=gcd}
+C {lab_pin.sym} 2900 190 0 1 {name=l127 lab=vcm}
+C {lab_pin.sym} 2900 160 0 1 {name=l128 lab=vss}
+T {Gain-4 capacitor at x, switched in by gcd.
+With it R_X C_X equals R_Z C_Z at gain 4,
+so the Z pole is cancelled by the zero of
+the X current, as CG does at gain 1. Retune
+its side (W = L) with the layout script's
+cap4_side. MG4 as MG.} 2800 -330 0 0 0.25 0.25 {}
