@@ -320,20 +320,15 @@ test tian-known-loop {Tian's loop gain of a known amplifier gives its 46.45 degr
     cd $folder
     set status [catch {exec ngspice -b tian_loop.sp >& ngspice.log} message]
     cd $old
-    set rows [measure::table [file join $folder tian_loop.txt] 9]
-    set freqs {}
-    set res {}
-    set ims {}
-    foreach row $rows {
-        lassign $row f vvr vvi ivr ivi vir vii iir iii
-        lassign [measure::tian [list $vvr $vvi] [list $ivr $ivi] [list $vir $vii] [list $iir $iii]] re im
-        lappend freqs $f
-        lappend res $re
-        lappend ims $im
-    }
-    lassign [measure::phase_margin $freqs $res $ims] margin unity
-    list [format %.1f $margin] [format %.2f [expr {$unity / 1e6}]] [format %.2f [lindex $res 0]]
+    lassign [measure::loop_margin [file join $folder tian_loop.txt]] margin unity
+    lassign [lindex [measure::table [file join $folder tian_loop.txt] 9] 0] f vvr vvi ivr ivi vir vii iir iii
+    set low [lindex [measure::tian [list $vvr $vvi] [list $ivr $ivi] [list $vir $vii] [list $iir $iii]] 0]
+    list [format %.1f $margin] [format %.2f [expr {$unity / 1e6}]] [format %.2f $low]
 } -result {46.5 39.08 50.00}
+
+test loop-margin-missing {a loop table that was never written fails} -body {
+    measure::loop_margin [file join $cases no_such_loop.txt]
+} -returnCodes error -match glob -result {no data file*}
 
 # Analysis guard of the multi-analysis decks
 test analysis-guard {an analysis that made no plot ends the deck before its data is written} -body {

@@ -296,6 +296,23 @@ proc measure::phase_margin {freqs res ims} {
     return [list [expr {180.0 + $phase}] $unity]
 }
 
+# Phase margin and unity-gain frequency of a loop from its two-injection table
+# Each row holds the frequency, then vv, iv, vi and ii as re and im pairs, as the stab and
+# core decks write them.
+proc measure::loop_margin {path} {
+    set freqs {}
+    set res {}
+    set ims {}
+    foreach row [measure::table $path 9] {
+        lassign $row f vvr vvi ivr ivi vir vii iir iii
+        lassign [measure::tian [list $vvr $vvi] [list $ivr $ivi] [list $vir $vii] [list $iir $iii]] re im
+        lappend freqs $f
+        lappend res $re
+        lappend ims $im
+    }
+    return [measure::phase_margin $freqs $res $ims]
+}
+
 # Harmonic distortion of a record over whole periods, by a direct Fourier sum
 # The record is resampled on an even grid of samples points per period.
 proc measure::thd {times values frequency start periods {harmonics 9} {samples 200}} {
