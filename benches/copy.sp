@@ -13,7 +13,7 @@ csource y 0 2p
 
 * Gain stage with its X loop closed, x into 10 kohm
 iib vdd ib 10u
-xdut y xpin xpin zpin ib vdd 0 gamux_ccii
+xdut y xpin xpin zpin cc ib vdd 0 gamux_ccii
 vx xpin x 0
 rx x vcm 10k
 
@@ -23,7 +23,7 @@ vz zpin zhold 0
 
 * Second cell as at gain 2 in the channel, x into 5 kohm and z at twice the x swing
 iib2 vdd ib2 10u
-xdut2 y xpin2 xpin2 zpin2 ib2 vdd 0 gamux_ccii
+xdut2 y xpin2 xpin2 zpin2 cc2 ib2 vdd 0 gamux_ccii
 vx2 xpin2 x2 0
 rx2 x2 vcm2 5k
 ez2 zhold2 vcm2 xpin2 vcm2 2

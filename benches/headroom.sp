@@ -1,4 +1,4 @@
-* gamux_ccii headroom: overdrive of the X-stage devices at standby, gain 2
+* gamux_ccii headroom: X-stage overdrive at standby and the Z range at full-scale current
 
 * Supplies and reference
 vsupply vdd 0 {vdd}
@@ -26,7 +26,7 @@ xmux in0 in1 in2 in3 ym on0 on1 on2 on3 on0_b on1_b on2_b on3_b vdd 0 gamux_mux4
 
 * Gain stage into the array at gain 2 and the buffer
 iibg vdd ibg 10u
-xdut ym x x zg ibg vdd 0 gamux_ccii
+xdut ym x x zg ccg ibg vdd 0 gamux_ccii
 vgb gbsrc 0 {vdd}
 vgbb gbbsrc 0 0
 vgcd gcdsrc 0 0
@@ -36,10 +36,19 @@ rgbb gbbsrc gb_b 1k
 rgcd gcdsrc gcd 1k
 rgcdb gcdbsrc gcd_b 1k
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
-iibb vdd ibb 10u
-xbuffer zg out out out ibb vdd 0 gamux_ccii
+iibb vdd ibb 15u
+xbuffer zg out out out ccb ibb vdd 0 gamux_ccii
+xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
+
+* Second gain stage at the gain-2 full scale, x into 5 kohm and z held by a swept source
+iibz vdd ibz 10u
+vys ys 0 {vdd/2}
+xz ys xs xs zs ccs ibz vdd 0 gamux_ccii
+vxs xs xr 0
+rxs xr vcm 5k
+vzs zs 0 {vdd/2}
 
 .control
 set wr_singlescale
@@ -62,5 +71,27 @@ let id_mnf = abs(@m.xdut.xmnf.msky130_fd_pr__nfet_g5v0d10v5[id])
 let id_mpf = abs(@m.xdut.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id])
 wrdata headroom.txt ov_mnx ov_mpx ov_mnxc ov_mpxc ov_mnf ov_mpf vth_mnf vth_mpf id_mnx id_mpx id_mnxc id_mpxc id_mnf id_mpf v(ym) v(x) v(zg)
 echo "operating point written"
+
+* Keep the sweep limits in the constant plot
+let supply = v(vdd)
+set opplot = $curplot
+setplot const
+let supply = {$opplot}.supply
+let high = supply/2 + 0.6
+let low = supply/2 - 0.6
+let middle = supply/2
+let bottom = 0
+
+* Source 120 uA from x and sweep z from mid-rail to vdd
+alter vys dc = $&const.high
+dc vzs $&const.middle $&const.supply 5m
+wrdata headroom_high.txt v(vdd) i(vxs) i(vzs)
+echo "z swept up at +120 uA"
+
+* Sink 120 uA into x and sweep z from vss to mid-rail
+alter vys dc = $&const.low
+dc vzs $&const.bottom $&const.middle 5m
+wrdata headroom_low.txt v(vdd) i(vxs) i(vzs)
+echo "z swept down at -120 uA"
 .endc
 .end

@@ -29,7 +29,7 @@ xmux in0 in1 in2 in3 ym on0 on1 on2 on3 on0_b on1_b on2_b on3_b vdd 0 gamux_mux4
 
 * Gain stage with the loop broken between x and xs
 iibg vdd ibg 10u
-xdut ym x xs zg ibg vdd 0 gamux_ccii
+xdut ym x xs zg ccg ibg vdd 0 gamux_ccii
 vprobe x xs dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 
@@ -44,9 +44,10 @@ rgcd gcdsrc gcd 1k
 rgcdb gcdbsrc gcd_b 1k
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 
-* Output buffer on zg, loaded as in the channel
-iibb vdd ibb 10u
-xbuffer zg out out out ibb vdd 0 gamux_ccii
+* Output buffer on zg, loaded and compensated as in the channel
+iibb vdd ibb 15u
+xbuffer zg out out out ccb ibb vdd 0 gamux_ccii
+xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
 
@@ -54,8 +55,9 @@ cload out vcm 2p
 vbsource bs 0 {vdd/2}
 rbsource bs by 10k
 cbsource by 0 0.3p
-iibo vdd ibo 10u
-xbuf by bout bxs bout ibo vdd 0 gamux_ccii
+iibo vdd ibo 15u
+xbuf by bout bxs bout ccbo ibo vdd 0 gamux_ccii
+xccbo ccbo bout sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 vbprobe bout bxs dc 0 ac 0
 ibprobe 0 bout dc 0 ac 0
 rbload bout vcmb 10k

@@ -11,7 +11,7 @@ vsource s0 0 {vdd/2}
 rsource s0 y 1k
 csource y 0 2p
 iib vb ib 10u
-xdut y x x z ib vdd 0 gamux_ccii
+xdut y x x z cc ib vdd 0 gamux_ccii
 rx x vcm 10k
 rz z vcm 10k
 

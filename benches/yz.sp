@@ -6,15 +6,16 @@ rreference reference vcm 10
 vy y 0 dc {vdd/2} ac {drive}
 iz 0 zg dc 0 ac {inject}
 igain 0 ib_gain 10u
-ibuffer 0 ib_buf 10u
+ibuffer 0 ib_buf 15u
 vgb gb 0 {max(gain0, gain1)*vdd}
 vgb_b gb_b 0 {(1 - max(gain0, gain1))*vdd}
 vgcd gcd 0 {gain1*vdd}
 vgcd_b gcd_b 0 {(1 - gain1)*vdd}
 
-xgain y x x zg ib_gain vdd 0 gamux_ccii
+xgain y x x zg cc_gain ib_gain vdd 0 gamux_ccii
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
-xbuffer zg out out out ib_buf vdd 0 gamux_ccii
+xbuffer zg out out out cc_buf ib_buf vdd 0 gamux_ccii
+xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
 

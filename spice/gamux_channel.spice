@@ -9,13 +9,16 @@ xctrl sel0 sel1 gain0 gain1 on0 on1 on2 on3 on0_b on1_b on2_b on3_b gb gb_b gcd 
 xmux in0 in1 in2 in3 ym on0 on1 on2 on3 on0_b on1_b on2_b on3_b vdd vss gamux_mux4
 
 * Gain stage, X loop closed here
-xgain ym x x zg ib_gain vdd vss gamux_ccii
+* Its compensation node needs nothing outside the cell and is left open.
+xgain ym x x zg cc_gain ib_gain vdd vss gamux_ccii
 
 * R_X and R_Z array
 xarray x zg vcm gb gb_b gcd gcd_b vdd vss gamux_rarray
 
 * Output buffer, Z copy tied to the output
-xbuffer zg out out out ib_buf vdd vss gamux_ccii
+* The MIM on its compensation node slows its X loop for the 2 pF load.
+xbuffer zg out out out cc_buf ib_buf vdd vss gamux_ccii
+xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 
 * Bias distribution
 xbias ib ib_gain ib_buf vdd vss gamux_bias

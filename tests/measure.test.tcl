@@ -360,6 +360,42 @@ test phase-margin-one-pole {a one-pole loop of gain 100 has 90.6 degrees} -body 
     list [format %.1f $margin] [format %.0f [expr {$unity / 1e6}]]
 } -result {90.6 100}
 
+# Reach of a bound
+test reach-up {a ramp of 2% per volt from 1 V leaves 1% at 1.5 V going up} -body {
+    lassign [sampled 0 3 61 {expr {0.02 * ($x - 1.0)}}] xs ys
+    measure::reach $xs $ys 0.01 1.0 up
+} -match near -result {1.5 1e-9}
+
+test reach-down {the same ramp leaves 1% at 0.5 V going down} -body {
+    lassign [sampled 0 3 61 {expr {0.02 * ($x - 1.0)}}] xs ys
+    measure::reach $xs $ys 0.01 1.0 down
+} -match near -result {0.5 1e-9}
+
+test reach-unequal {a steeper rise above the start is found before the slow fall below} -body {
+    lassign [sampled 0 3 301 {expr {$x > 1.0 ? 0.05 * ($x - 1.0) : 0.004 * ($x - 1.0)}}] xs ys
+    list [format %.3f [measure::reach $xs $ys 0.01 1.0 up]] [format %.3f [measure::reach $xs $ys 0.002 1.0 down]]
+} -result {1.200 0.500}
+
+test reach-offset-start {a start between samples counts from its own value} -body {
+    measure::reach {0 1 2 3} {0.0 0.0 0.0 0.04} 0.01 1.5 up
+} -match near -result {2.25 1e-12}
+
+test reach-already-out {a start already beyond the bound fails} -body {
+    measure::reach {0 1 2} {0.05 0.05 0.05} 0.01 1.0 up
+} -returnCodes error -match glob -result {*already beyond*}
+
+test reach-never {a curve that never leaves the bound fails} -body {
+    measure::reach {0 1 2} {0.0 0.001 0.002} 0.01 0.5 up
+} -returnCodes error -match glob -result {*stays within*}
+
+test reach-direction {an unknown direction fails} -body {
+    measure::reach {0 1 2} {0.0 0.0 0.05} 0.01 0.5 sideways
+} -returnCodes error -match glob -result {unknown direction*}
+
+test reach-garbled-bound {a bound that is no number fails} -body {
+    measure::reach {0 1 2} {0.0 0.0 0.05} one 0.5 up
+} -returnCodes error -match glob -result {*positive number*}
+
 # Fail on any failed or skipped test
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests

@@ -428,3 +428,43 @@ proc measure::control_levels {select gain} {
     set gcd [expr {$gain >> 1}]
     return [concat $levels [list $gb [expr {!$gb}] $gcd [expr {!$gcd}]]]
 }
+
+# Abscissa where |y| first leaves a bound, walking from a start up or down
+# |y| must lie within the bound at the start and must leave it before the data ends.
+proc measure::reach {xs ys bound start direction} {
+    measure::rising $xs
+    if {$direction ni {up down}} {
+        error "unknown direction $direction"
+    }
+    if {![string is double -strict $bound] || $bound <= 0} {
+        error "bound must be a positive number, not $bound"
+    }
+    set y0 [measure::at $xs $ys $start]
+    if {abs($y0) > $bound} {
+        error "|y| is [format %.4g [expr {abs($y0)}]] at $start, already beyond $bound"
+    }
+    set x0 $start
+    set count [llength $xs]
+    if {$direction eq "up"} {
+        set order {}
+        for {set k 0} {$k < $count} {incr k} {
+            if {[lindex $xs $k] > $start} { lappend order $k }
+        }
+    } else {
+        set order {}
+        for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+            if {[lindex $xs $k] < $start} { lappend order $k }
+        }
+    }
+    foreach k $order {
+        set x1 [lindex $xs $k]
+        set y1 [lindex $ys $k]
+        if {abs($y1) > $bound} {
+            set level [expr {$y1 > 0 ? $bound : -$bound}]
+            return [expr {$x0 + ($x1 - $x0) * ($level - $y0) / ($y1 - $y0)}]
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+    error "|y| stays within $bound from $start to the end of the data"
+}

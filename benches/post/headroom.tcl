@@ -34,4 +34,24 @@ measure::run {
 
     # Offset of x from y, which a mismatch run spreads
     measure::emit vos_x_mv [expr {1e3 * ($x - $y)}]
+
+    # Z range where the copy of +-120 uA stays within 1%, from mid-rail outwards
+    foreach side {high low} direction {up down} {
+        set rows [measure::table [file join [measure::folder] headroom_$side.txt] 4]
+        set levels [measure::column $rows 0]
+        set supply [lindex $rows 0 1]
+        set errors {}
+        foreach row $rows {
+            lassign $row - - ix iz
+            if {abs($ix) < 100e-6} {
+                error "x carries [format %.1f [expr {1e6 * $ix}]] uA on the $side side, not 120 uA"
+            }
+            lappend errors [expr {$iz / $ix - 1.0}]
+        }
+        measure::emit ix_${side}_ua [expr {1e6 * [lindex $rows 0 2]}]
+        set edge($side) [measure::reach $levels $errors 0.01 [expr {$supply / 2.0}] $direction]
+    }
+    measure::emit z_low_v $edge(low)
+    measure::emit z_high_v $edge(high)
+    measure::emit z_top_gap_v [expr {$supply - $edge(high)}]
 }
