@@ -1,51 +1,48 @@
-* gamux_ccii copy: Z current against X current
+* gamux_ccii copy: Z current against X current at the full scale of each gain
 
 * Supplies and reference
 vsupply vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 rcm mid vcm 10
-rcm2 mid vcm2 10
 
-* Input through 1 kohm and 2 pF
-vsource s0 0 {vdd/2}
-rsource s0 y 1k
-csource y 0 2p
+* One ramp sets each input to vcm plus its share over the gain
+* A slow transient ramp stands in for a dc sweep, which needs gmin stepping at every point here.
+vsweep sweep 0 pwl(0 -1.25 1u -1.25 51u 1.25)
+ey1 y1 vcm sweep 0 1
+ey2 y2 vcm sweep 0 0.5
+ey4 y4 vcm sweep 0 0.25
 
-* Gain stage with its X loop closed, x into 10 kohm
-iib vdd ib 10u
-xdut y xpin xpin zpin cc ib vdd 0 gamux_ccii
-vx xpin x 0
-rx x vcm 10k
+* Gain 1: x into 10 kohm, z held at the x voltage
+iib1 vdd ib1 10u
+xdut1 y1 x1 x1 z1 cc1 ib1 vdd 0 gamux_ccii
+vx1 x1 xr1 0
+rx1 xr1 vcm 10k
+ez1 zh1 vcm x1 vcm 1
+vz1 z1 zh1 0
 
-* Hold z at the voltage of x so both stacks see the same drain voltage
-ez zhold 0 xpin 0 1
-vz zpin zhold 0
-
-* Second cell as at gain 2 in the channel, x into 5 kohm and z at twice the x swing
+* Gain 2: x into 5 kohm, z held at twice the x swing
 iib2 vdd ib2 10u
-xdut2 y xpin2 xpin2 zpin2 cc2 ib2 vdd 0 gamux_ccii
-vx2 xpin2 x2 0
-rx2 x2 vcm2 5k
-ez2 zhold2 vcm2 xpin2 vcm2 2
-vz2 zpin2 zhold2 0
+xdut2 y2 x2 x2 z2 cc2 ib2 vdd 0 gamux_ccii
+vx2 x2 xr2 0
+rx2 xr2 vcm 5k
+ez2 zh2 vcm x2 vcm 2
+vz2 z2 zh2 0
+
+* Gain 4: x into 2.5 kohm, z held at four times the x swing
+iib4 vdd ib4 10u
+xdut4 y4 x4 x4 z4 cc4 ib4 vdd 0 gamux_ccii
+vx4 x4 xr4 0
+rx4 xr4 vcm 2.5k
+ez4 zh4 vcm x4 vcm 4
+vz4 z4 zh4 0
 
 .control
 set wr_singlescale
-save v(vdd) i(vx) i(vz) i(vx2) i(vz2)
+save i(vx1) i(vz1) i(vx2) i(vz2) i(vx4) i(vz4)
 
-* Sweep the input so that Ix passes 0, +-60 and +-120 uA
-op
-let low = v(vdd)/2 - 1.35
-let high = v(vdd)/2 + 1.35
-dc vsource $&low $&high 5m
-wrdata copy.txt i(vx) i(vz)
-echo "input swept"
-
-* Sweep the gain-2 copy over +-60 uA, where z spans vcm +- 0.6 V
-let low = v(vdd)/2 - 0.35
-let high = v(vdd)/2 + 0.35
-dc vsource $&low $&high 5m
-wrdata copy_g2.txt i(vx2) i(vz2)
-echo "gain-2 copy swept"
+* Ramp z over vcm +- 1.25 V at every gain, 50 mV/us, so Ix passes +-120 uA
+tran 50n 51u 1u 50n
+wrdata copy.txt i(vx1) i(vz1) i(vx2) i(vz2) i(vx4) i(vz4)
+echo "inputs ramped"
 .endc
 .end

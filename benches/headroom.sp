@@ -38,17 +38,20 @@ rgcdb gcdbsrc gcd_b 1k
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 iibb vdd ibb 15u
 xbuffer zg out out out ccb ibb vdd 0 gamux_ccii
-xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
 
-* Second gain stage at the gain-2 full scale, x into 5 kohm and z held by a swept source
+* Second gain stage at the gain-2 full scale, x into 5 kohm and z ramped by a source
+* y sources 120 uA from x for the first 20 us and sinks it after. z ramps from mid-rail to vdd
+* in the first half and from vss to mid-rail in the second, at 100 mV/us. A dc sweep cannot
+* replace the ramp here because it needs gmin stepping at every point.
 iibz vdd ibz 10u
-vys ys 0 {vdd/2}
+vys ys 0 pwl(0 {vdd/2+0.6} 19.5u {vdd/2+0.6} 20u {vdd/2-0.6})
 xz ys xs xs zs ccs ibz vdd 0 gamux_ccii
 vxs xs xr 0
 rxs xr vcm 5k
-vzs zs 0 {vdd/2}
+vzs zs 0 pwl(0 {vdd/2} 1u {vdd/2} {1u+5u*vdd} {vdd} 19.5u {vdd} 20u 0 21u 0 {21u+5u*vdd} {vdd/2})
 
 .control
 set wr_singlescale
@@ -72,26 +75,9 @@ let id_mpf = abs(@m.xdut.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id])
 wrdata headroom.txt ov_mnx ov_mpx ov_mnxc ov_mpxc ov_mnf ov_mpf vth_mnf vth_mpf id_mnx id_mpx id_mnxc id_mpxc id_mnf id_mpf v(ym) v(x) v(zg)
 echo "operating point written"
 
-* Keep the sweep limits in the constant plot
-let supply = v(vdd)
-set opplot = $curplot
-setplot const
-let supply = {$opplot}.supply
-let high = supply/2 + 0.6
-let low = supply/2 - 0.6
-let middle = supply/2
-let bottom = 0
-
-* Source 120 uA from x and sweep z from mid-rail to vdd
-alter vys dc = $&const.high
-dc vzs $&const.middle $&const.supply 5m
-wrdata headroom_high.txt v(vdd) i(vxs) i(vzs)
-echo "z swept up at +120 uA"
-
-* Sink 120 uA into x and sweep z from vss to mid-rail
-alter vys dc = $&const.low
-dc vzs $&const.bottom $&const.middle 5m
-wrdata headroom_low.txt v(vdd) i(vxs) i(vzs)
-echo "z swept down at -120 uA"
+* Ramp z up at +120 uA, then down at -120 uA
+tran 10n 40u 0 10n
+wrdata headroom_z.txt v(vdd) v(zs) i(vxs) i(vzs)
+echo "z ramped at +-120 uA"
 .endc
 .end

@@ -2,36 +2,26 @@
 
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
-# Slope of Iz against Ix between -60 and +60 uA, as an error in percent
-proc slope_error {ix iz} {
-    set high [measure::at $ix $iz 60e-6]
-    set low [measure::at $ix $iz -60e-6]
-    return [expr {100.0 * (($high - $low) / 120e-6 - 1.0)}]
-}
-
 measure::run {
-    set folder [measure::folder]
-    set rows [measure::table [file join $folder copy.txt] 3]
+    set rows [measure::table [file join [measure::folder] copy.txt] 7]
 
-    # Currents out of the x and z pins
-    set ix [measure::column $rows 1]
-    set iz [measure::column $rows 2]
-
-    # Systematic difference at zero and ratio error at four currents
-    measure::emit copy_offset_ua [expr {1e6 * [measure::at $ix $iz 0.0]}]
+    # Copy error at the peaks of each gain and the slope between +-60 uA
     set errors {}
-    foreach {name current} {p60 60e-6 m60 -60e-6 p120 120e-6 m120 -120e-6} {
-        set copy [measure::at $ix $iz $current]
-        set error [expr {100.0 * ($copy / $current - 1.0)}]
-        measure::emit copy_err_${name}_pct $error
-        lappend errors $name [expr {abs($error)}]
+    foreach gain {1 2 4} column {1 3 5} {
+        set ix [measure::column $rows $column]
+        set iz [measure::column $rows [expr {$column + 1}]]
+        foreach name {p120 m120} current {120e-6 -120e-6} {
+            set error [expr {100.0 * ([measure::at $ix $iz $current] / $current - 1.0)}]
+            measure::emit copy_g${gain}_${name}_pct $error
+            lappend errors g${gain}_$name [expr {abs($error)}]
+        }
+        set high [measure::at $ix $iz 60e-6]
+        set low [measure::at $ix $iz -60e-6]
+        measure::emit copy_g${gain}_slope_pct [expr {100.0 * (($high - $low) / 120e-6 - 1.0)}]
     }
+
+    # Largest copy error at the peaks
     lassign [measure::worst max $errors] worst name
     puts "largest copy error at $name"
     measure::emit copy_err_max_pct $worst
-    measure::emit copy_slope_err_pct [slope_error $ix $iz]
-
-    # Slope with z swinging twice as far as x
-    set rows [measure::table [file join $folder copy_g2.txt] 3]
-    measure::emit copy_g2_slope_err_pct [slope_error [measure::column $rows 1] [measure::column $rows 2]]
 }

@@ -36,20 +36,29 @@ measure::run {
     measure::emit vos_x_mv [expr {1e3 * ($x - $y)}]
 
     # Z range where the copy of +-120 uA stays within 1%, from mid-rail outwards
-    foreach side {high low} direction {up down} {
-        set rows [measure::table [file join [measure::folder] headroom_$side.txt] 4]
-        set levels [measure::column $rows 0]
-        set supply [lindex $rows 0 1]
+    set rows [measure::table [file join [measure::folder] headroom_z.txt] 5]
+    set supply [lindex $rows 0 1]
+    set middle [expr {$supply / 2.0}]
+    foreach side {high low} direction {up down} from {1.02e-6 21.02e-6} {
+        set levels {}
         set errors {}
+        set currents {}
+        set last [expr {$from + 5e-6 * $supply - 0.04e-6}]
         foreach row $rows {
-            lassign $row - - ix iz
+            lassign $row time - level ix iz
+            if {$time < $from || $time > $last} continue
             if {abs($ix) < 100e-6} {
-                error "x carries [format %.1f [expr {1e6 * $ix}]] uA on the $side side, not 120 uA"
+                error "x carries [format %.1f [expr {1e6 * $ix}]] uA on the $side side at $time s, not 120 uA"
             }
+            lappend levels $level
+            lappend currents $ix
             lappend errors [expr {$iz / $ix - 1.0}]
         }
-        measure::emit ix_${side}_ua [expr {1e6 * [lindex $rows 0 2]}]
-        set edge($side) [measure::reach $levels $errors 0.01 [expr {$supply / 2.0}] $direction]
+        if {[llength $levels] < 100} {
+            error "only [llength $levels] points on the $side ramp"
+        }
+        measure::emit ix_${side}_ua [expr {1e6 * [lindex $currents 0]}]
+        set edge($side) [measure::reach $levels $errors 0.01 [expr {$side eq "high" ? [lindex $levels 0] : [lindex $levels end]}] $direction]
     }
     measure::emit z_low_v $edge(low)
     measure::emit z_high_v $edge(high)

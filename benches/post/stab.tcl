@@ -32,6 +32,7 @@ measure::run {
 
     # Gain stage at each gain over its own full-scale input
     set gain_margins {}
+    set gain_unities {}
     set rail_margins {}
     foreach gain {1 2 4} {
         foreach tag $tags {
@@ -43,6 +44,7 @@ measure::run {
             measure::emit vx_${case}_v $x
             measure::emit vz_${case}_v $z
             lappend gain_margins $case $pm
+            lappend gain_unities $case [expr {$unity / 1e6}]
             lappend rail_margins $case [expr {min($z, $supply - $z)}]
         }
     }
@@ -61,11 +63,14 @@ measure::run {
 
     # Worst cases
     lassign [measure::worst min $gain_margins] pm_gain case_gain
+    lassign [measure::worst min $gain_unities] ugf_min case_unity
     lassign [measure::worst min $buffer_margins] pm_buffer case_buffer
     lassign [measure::worst min $rail_margins] rail case_rail
     puts "worst gain-stage margin at $case_gain, worst buffer margin at $case_buffer"
     puts "z comes closest to a rail at $case_rail"
+    puts "gain stage crosses unity lowest at $case_unity"
     measure::emit pm_gain_deg $pm_gain
     measure::emit pm_buffer_deg $pm_buffer
+    measure::emit ugf_min_mhz $ugf_min
     measure::emit z_rail_margin_v $rail
 }
