@@ -127,51 +127,99 @@ False isolation reading
 Current conveyor
 ----------------
 
-Transients stalled by the well diode
-   The floating NMOS's p-well diode at the PDK's default series resistance stopped every transient
-   of the cell with "timestep too small". The diode instances set ``rs_int=0``, as in the array.
+The conveyor keeps the first cut's topology: complementary input pairs, a folded-cascode summing
+stage with a floating class-AB control, and two identical cascoded push-pull stacks for X and Z.
+The gain stage draws 0.53 mA and the buffer 0.77 mA at tt (bench idd gives 1.35 mA for the
+channel). The compensation capacitors (CCP, CCN, 0.5 pF each) run from x into the two folding
+nodes, and the P-side folding node is the port cc, where the channel adds a 13 um MIM for the
+buffer only.
 
-Copy error at gain 2
-   With L = 0.5 um cascodes and main devices near triode, the output resistance of a stack was
-   0.2 to 0.4 Mohm, and Iz/Ix came out 2.1% low when Z swings twice as far as X. Cascodes of
-   L = 1 um, biased from replicas at the peak current density, bring it to -0.3% (bench copy,
-   figure copy_g2_slope_err_pct).
+Standby current that followed the input
+   With 40 to 60 uA tails, the current that the NMOS pair draws from the summing sources changes
+   the current through the floating pair, and the standby of the stacks went from 111 to 340 uA
+   as y crossed the input range (scratch sweep, tt). The tail switches now return every switched
+   current to the folding nodes (MPSB1, MPSB2, MNSB1, MNSB2), so the summing branches see a fixed
+   load and the standby stays within 2% from 0.3 to 3.0 V.
 
-Summing sources in triode
-   The summing-stage PMOS sources shared the output cascode line and were left with 0.18 V of Vds.
-   They now have a cascode bias line of their own (vcasp).
+Buffer distortion from the input transconductance
+   The buffer's input swings rail to rail, and its transconductance halved where only one pair
+   conducts. The error voltage that drives its compensation at 1 MHz then changed with the input,
+   and out read 2 dB worse than zg (-36.3 against -38.4 dBc, bench thd, ss_hot). The switches move each pair's tail
+   into the other pair outside the overlap, with vsw midway between one PMOS and one NMOS input
+   drop, which took out's distortion to within 1 dB of zg's.
 
-Standby current 12% low
-   The replica diodes of the class-AB control ran at about 1 V of Vds while the output devices sat
-   near 0.3 V, and short-channel effects at L = 0.5 um put the standby current 12% low. The replicas
-   are now cascoded like the stacks they copy.
+Compensation current conveyed to Z
+   Every capacitor on x is charged by the X stack, so the Z copy conveys its current. With 1.35 pF
+   on each folding node the loop had margin, but Vz/Vy peaked 9.5 dB at gain 1 and the gain-1 step
+   overshot 110% (benches yz and step, ss_hot and ff_cold). The capacitors are now 0.5 pF each,
+   and the phase margin comes from a lighter output stage and small input tails (12 uA), which
+   holds the X loop's crossover between 16 MHz (ss_hot) and 47 MHz (ff_cold).
 
-Cascode overdrive under 0.1 V at ff_cold
-   The X-stage PMOS cascode at 90 um had 0.098 V of overdrive at ff_cold. It is 80 um now, which
-   gives 0.105 V there (bench headroom).
+DC sweeps that needed gmin stepping
+   ngspice needed gmin stepping at every point of a dc sweep through this cell, failed its dynamic
+   stepping where the PMOS tail switch conducted, and once returned a point 600 mA off (bench copy,
+   tt). The copy and headroom benches ramp their source in a slow transient instead (50 and
+   100 mV/us), whose charging currents stay under 0.05% of 120 uA.
 
-Bandwidth against buffer stability
-   One compensation network serves both uses of the cell, and the buffer's output pole, about
-   1.7 mS of output transconductance into 2 pF, limits it. Buying phase margin at ff_cold costs
-   bandwidth at ss_hot, and the first cut chose stability: 130 fF with 5 kohm from x into each
-   folding node. The cell runs at about 0.2 mA, well under its 0.9 mA budget, with 3 uA input
-   tails, so the input transconductance and the loop's unity-gain frequency are low. This is the
-   cause of the bandwidth rows that are still open.
+Copy error with Z away from X
+   With L = 0.6 um PMOS mains, the PMOS stack had about 0.3 Mohm, and Iz/Ix came out 1.8% low at
+   +120 uA with Z at mid-rail and X at vcm + 0.6 V (scratch sweep of the headroom circuit, tt).
+   Mains of L = 1 um (PMOS) and 0.8 um (NMOS), with 0.3 V of drain voltage from the triode bias,
+   give 0.7% there at ss_hot and 1.1% at ff_cold, and a gain-2 copy slope of -0.47% (benches
+   headroom and copy).
 
-Z-node peaking at gain 1
-   The compensation capacitors add to the capacitance on x, and the Z copy conveys the current
-   into them, so Vz/Vy peaks by about 1 dB at 20 MHz at gain 1 (bench yz). This sets the gain-4
-   to gain-1 bandwidth ratio near 0.48, and it is open.
+Open rows and their attempts
+----------------------------
 
-Output swing at 3.0 V
-   With the overdrive of every stack device held at 0.1 V or more, a stack needs about 0.5 V at
-   110 to 120 uA, so Z stops near 0.36 and 2.64 V at ss_cold instead of 0.3 and 2.7 V. The 2.4 Vpp
-   THD test clips there, and the THD row is open.
+THD at 3.0 V, ss_hot (binding, -40 dBc). The Z copy compresses within about 0.45 V of a rail at
+120 uA at 125 C.
 
-Copy mismatch
-   Thirty mismatch samples at tt give 2.6 uA sigma of Z standby offset and 1.4% sigma of copy slope
-   (scratch runs), two to three times the budget, and area alone would need about twenty times
-   larger output devices. The gain-error row under mismatch is open.
+1. Output mains 300/0.6 and 120/0.6, cascodes 360/0.75 and 160/1, 0.8 pF per folding node:
+   -35.7 dBc at ss_hot, with 47 degrees of margin at ff_cold (bench stab).
+2. Tail switches, cascodes of L = 1 um (480 and 240 um), 1.35 pF per folding node: -41.0 dBc at
+   ss_hot, with the 9.5 dB gain-1 peaking above.
+3. The final sizes (mains 320/1 and 130/0.8, cascodes 160/0.5 and 80/0.75, 0.5 pF): -36.6 dBc at
+   ss_hot. tt, ss_cold and ff_cold at 3.0 V read -41.9, -43.7 and -43.3 dBc.
+
+Gain-2 error under mismatch (project row, within 2%). Thirty samples at tt read -3.66 to +1.79%
+(mean -0.93%, sigma 0.91%, bench offset). The output mains are 320 and 104 um^2, but they run
+near 0.1 V of overdrive for the headroom, and the pair that carries the loop changes between
+the two input levels, so both pairs' offsets enter the slope.
+
+1. First cut, mains of 18 and 4.5 um^2 at L = 0.5 um: -4.1 to +3.6%.
+2. Mains of 120 and 60 um^2 at L = 0.6 um (not run with samples): the copy slope alone was
+   -0.99% at gain 2 (bench copy, tt), which leaves no room for the spread.
+3. The final sizes: -3.66 to +1.79%.
+
+X-loop crossover of 120 MHz at ss_hot (block target). With the capacitance on x held near 1 pF,
+the least crossover is 16.3 MHz at ss_hot (ugf_min_mhz), with 60.2 degrees at ff_cold.
+
+1. Switched tails of 50 uA with 0.4 and 0.2 pF: 104 to 134 MHz at tt, but 26 to 54 degrees.
+2. Switched tails of 60 uA with 0.8 pF per node: 38 to 57 MHz at ss_hot, 48 degrees at ff_cold.
+3. The final sizes: 16.3 MHz.
+
+Z range at 120 uA within 0.3 V of the rails (block target). The headroom bench reads the Z range
+where the copy stays within 1%.
+
+1. Cascodes of L = 0.75 and 1 um: z_low 0.45 V and z_high 2.53 V at ss_hot (scratch sweep).
+2. Cascodes of L = 1 um, 480 and 240 um: 0.395 and 2.62 V at ss_hot (bench headroom), with 34
+   degrees at ff_cold.
+3. The final sizes: 0.50 and 2.53 V at ss_hot, 0.39 and 2.55 V at ss_cold. At ff_cold the copy is
+   already 1.1% off with Z at mid-rail, so the figure is not measured there.
+
+The headroom rule also keeps the overdrive of the mains under the 0.1 V that ov_min_v asks for
+(0.04 to 0.05 V): the slow corners' 0.3 V and the fast corners' 0.1 V cannot both hold on these
+devices.
+
+Gain-1 capacitor at z
+   The array's gain-1 capacitor was tuned for 0.27 pF of compensation on x. With 1.0 to 1.2 pF of
+   the conveyor's own capacitance on x (the two capacitors, the X stack's drains and the xs gates,
+   from Iz - Ix at 10 MHz in a scratch run)
+   and 190 to 230 fF from the array (bench switch, cx_g1_ff), the gain-4 to gain-1 ratio reads
+   0.52 to 0.57 and the gain-1 step overshoots 25 to 33% with the 15.5 um capacitor (benches ac
+   and step). On the extracted array, a 24 um capacitor (about 1.15 pF) gives ratios of 0.83
+   (ff_cold) to 0.92 (ss_hot), a gain-1 bandwidth of 22 MHz at ss_hot and overshoot under 2%
+   (scratch reruns of the ac and step decks with that side).
 
 Device thresholds at ss_cold
 ----------------------------
