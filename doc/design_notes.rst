@@ -144,9 +144,9 @@ Standby current that followed the input
 Buffer distortion from the input transconductance
    The buffer's input swings rail to rail, and its transconductance halved where only one pair
    conducts. The error voltage that drives its compensation at 1 MHz then changed with the input,
-   and out read 2 dB worse than zg (-36.3 against -38.4 dBc, bench thd, ss_hot). The switches move each pair's tail
-   into the other pair outside the overlap, with vsw midway between one PMOS and one NMOS input
-   drop, which took out's distortion to within 1 dB of zg's.
+   and out read 2 dB worse than zg (-36.3 against -38.4 dBc, bench thd, ss_hot). The switches move
+   each pair's tail into the other pair outside the overlap, with vsw midway between one PMOS and
+   one NMOS input drop, which took out's distortion to within 1 dB of zg's.
 
 Compensation current conveyed to Z
    Every capacitor on x is charged by the X stack, so the Z copy conveys its current. With 1.35 pF
