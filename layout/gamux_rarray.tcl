@@ -2,8 +2,8 @@
 
 # Sides of the gain-1 MIM capacitor at z and the gain-4 one at x in um, the same as CG and CX4
 # in xschem/gamux_rarray.sch
-set cap_side 15.5
-set cap4_side 15.5
+set cap_side 21.7
+set cap4_side 20
 
 # Set the box and paint a rectangle, corners in um
 proc area {x1 y1 x2 y2} {

@@ -270,7 +270,7 @@ well junctions carry no device here,
 because Magic extracts none from the
 layout; their capacitance comes with the
 extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=21.7 L=21.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
@@ -292,7 +292,7 @@ fingers on one drain: 0.5 kohm at tt,
 when off. Its source is vcm, so the
 floating plate swings about vcm at gains
 2 and 4 and never forward-biases.} 2500 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l123 lab=x}
 C {lab_pin.sym} 2900 30 0 1 {name=l124 lab=bot_g4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=MG4 L=0.5 W=14 nf=2 mult=1
