@@ -63,62 +63,11 @@ ibprobe 0 bout dc 0 ac 0
 rbload bout vcmb 10k
 cbload bout vcmb 2p
 
+* Sweep the gain stage at each gain over its full scale
+.include benches/lib/xloop_sweep.sp
+
 .control
-set wr_singlescale
-save v(vdd) v(ym) v(x) v(zg) i(vprobe) v(by) v(bout) i(vbprobe)
-
-* Keep the supply and the input offsets in the constant plot
-op
-let supply = v(vdd)
-set opplot = $curplot
-setplot const
-let supply = {$opplot}.supply
-compose levels values (-1.2) (-0.6) 0 0.6 1.2
-let k = 0
-let gbon = 0
-let gcdon = 0
-let gboff = 0
-let gcdoff = 0
-
-* Step the gain, then the input over the full scale of that gain
-foreach gain 1 2 4
-  if $gain = 1
-    let const.gbon = 0
-    let const.gcdon = 0
-  end
-  if $gain = 2
-    let const.gbon = const.supply
-  end
-  if $gain = 4
-    let const.gcdon = const.supply
-  end
-  let const.gboff = const.supply - const.gbon
-  let const.gcdoff = const.supply - const.gcdon
-  alter vgb dc = $&const.gbon
-  alter vgbb dc = $&const.gboff
-  alter vgcd dc = $&const.gcdon
-  alter vgcdb dc = $&const.gcdoff
-  let const.k = 0
-  foreach tag m1p2 m0p6 p0 p0p6 p1p2
-    let level = const.supply/2 + const.levels[const.k]/$gain
-    alter vsource dc = $&level
-    op
-    wrdata stab_g{$gain}_{$tag}_op.txt v(vdd) v(ym) v(x) v(zg)
-    alter vprobe acmag = 1
-    alter iprobe acmag = 0
-    ac dec 20 1k 10g
-    let vv = v(x)
-    let iv = i(vprobe)
-    set runv = $curplot
-    alter vprobe acmag = 0
-    alter iprobe acmag = 1
-    ac dec 20 1k 10g
-    wrdata stab_g{$gain}_{$tag}.txt {$runv}.vv {$runv}.iv v(x) i(vprobe)
-    alter iprobe acmag = 0
-    let const.k = const.k + 1
-  end
-  echo "gain $gain swept"
-end
+save v(by) v(bout) i(vbprobe)
 
 * Sweep the buffer input over vcm +- 1.2 V
 let const.k = 0
@@ -129,13 +78,24 @@ foreach tag m1p2 m0p6 p0 p0p6 p1p2
   wrdata stab_buf_{$tag}_op.txt v(vdd) v(by) v(bout)
   alter vbprobe acmag = 1
   alter ibprobe acmag = 0
+  set previous = $curplot
   ac dec 20 1k 10g
+  strcmp same $curplot $previous
+  if $same = 0
+    echo "Error: the voltage-injection sweep of case buf_{$tag} made no plot"
+    quit 1
+  end
   let vv = v(bout)
   let iv = i(vbprobe)
   set runv = $curplot
   alter vbprobe acmag = 0
   alter ibprobe acmag = 1
   ac dec 20 1k 10g
+  strcmp same $curplot $runv
+  if $same = 0
+    echo "Error: the current-injection sweep of case buf_{$tag} made no plot"
+    quit 1
+  end
   wrdata stab_buf_{$tag}.txt {$runv}.vv {$runv}.iv v(bout) i(vbprobe)
   alter ibprobe acmag = 0
   let const.k = const.k + 1

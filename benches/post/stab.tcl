@@ -2,21 +2,6 @@
 
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
-# Phase margin and unity-gain frequency of one case from its two injections
-proc margin {path} {
-    set freqs {}
-    set res {}
-    set ims {}
-    foreach row [measure::table $path 9] {
-        lassign $row f vvr vvi ivr ivi vir vii iir iii
-        lassign [measure::tian [list $vvr $vvi] [list $ivr $ivi] [list $vir $vii] [list $iir $iii]] re im
-        lappend freqs $f
-        lappend res $re
-        lappend ims $im
-    }
-    return [measure::phase_margin $freqs $res $ims]
-}
-
 # Operating point of one case as a list of numbers
 proc operating {path count} {
     set rows [measure::table $path [expr {$count + 1}]]
@@ -37,7 +22,7 @@ measure::run {
     foreach gain {1 2 4} {
         foreach tag $tags {
             set case g${gain}_$tag
-            lassign [margin [file join $folder stab_$case.txt]] pm unity
+            lassign [measure::loop_margin [file join $folder stab_$case.txt]] pm unity
             lassign [operating [file join $folder stab_${case}_op.txt] 4] supply ym x z
             measure::emit pm_${case}_deg $pm
             measure::emit ugf_${case}_mhz [expr {$unity / 1e6}]
@@ -53,7 +38,7 @@ measure::run {
     set buffer_margins {}
     foreach tag $tags {
         set case buf_$tag
-        lassign [margin [file join $folder stab_$case.txt]] pm unity
+        lassign [measure::loop_margin [file join $folder stab_$case.txt]] pm unity
         lassign [operating [file join $folder stab_${case}_op.txt] 3] supply y out
         measure::emit pm_${case}_deg $pm
         measure::emit ugf_${case}_mhz [expr {$unity / 1e6}]
