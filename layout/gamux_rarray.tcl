@@ -1,9 +1,10 @@
 # gamux_rarray layout
 
-# Sides of the gain-1 MIM capacitor at z and the gain-4 one at x in um, the same as CG and CX4
-# in xschem/gamux_rarray.sch
-set cap_side 21.7
-set cap4_side 20
+# Sides of the MIM capacitors in um, the same as in xschem/gamux_rarray.sch: CG at z for gain 1,
+# CG2 at z for gains 1 and 2, and CX4 at x for gain 4
+set cap_side 19.5
+set cap2_side 9
+set cap4_side 21
 
 # Set the box and paint a rectangle, corners in um
 proc area {x1 y1 x2 y2} {
@@ -224,7 +225,7 @@ set cap_x -38.0
 set cap_y $array_y
 set cap_half [expr {$cap_side / 2.0}]
 set cap_box [device sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cap_x $cap_y 180]
-set gx -50.0
+set gx -51.0
 set gy $switch_y
 cap_switch $gx $gy
 
@@ -243,6 +244,27 @@ vias $plate_x 0.5 4
 wire m2 0.4 $plate_x 0.5 $gx 0.5 $gx [expr {$gy + 3.0}]
 vias $gx [expr {$gy + 3.0}] 2
 name bot_g1 metal2 $gx 0.5
+
+# Place the gains-1-and-2 capacitor at z and its switch, left of the gain-1 one
+set cap2_x -66.0
+set cap2_half [expr {$cap2_side / 2.0}]
+set cap2_box [device sky130_fd_pr__cap_mim_m3_1 [list w $cap2_side l $cap2_side] $cap2_x $cap_y 180]
+set gx2 -62.0
+cap_switch $gx2 $gy
+
+# Extend z to its top plate on metal3, under the gain-1 capacitor's plate route
+set top2_x [expr {$cap2_x + 5.0}]
+wire m3 0.6 -32.0 5.5 $top2_x 5.5
+vias $top2_x 5.5 4
+wire m4 0.6 $top2_x 5.5 $top2_x [expr {$cap_y - $cap2_half + 1.0}]
+
+# Route its bottom plate to the switch
+set plate2_x [expr {[lindex $cap2_box 0] + 0.26}]
+wire m4 0.48 $plate2_x [expr {$cap_y - $cap2_half}] $plate2_x 0.5
+vias $plate2_x 0.5 4
+wire m2 0.4 $plate2_x 0.5 $gx2 0.5 $gx2 [expr {$gy + 3.0}]
+vias $gx2 [expr {$gy + 3.0}] 2
+name bot_g2 metal2 $gx2 0.5
 
 # Place the gain-4 capacitor at x and its switch, mirrored on the right of the array
 set cap4_x 38.0
@@ -270,7 +292,7 @@ set rails {
 }
 foreach {net y width} $rails {
     set right [expr {$net eq "vss" ? 61.0 : 58.5}]
-    wire m3 $width -52.5 $y $right $y
+    wire m3 $width -66.0 $y $right $y
     set rail($net) $y
 }
 
@@ -289,7 +311,7 @@ foreach {unit x} $switches {
     drop [expr {$x + 6.2}] $bottom $gate_b
     drop [expr {$x + 8.0}] $bottom $gate
 }
-foreach {x gate} [list $gx gb_b $gx4 gcd] {
+foreach {x gate} [list $gx gb_b $gx2 gcd_b $gx4 gcd] {
     drop $x [expr {$gy - 3.0}] vcm
     drop [expr {$x + 1.2}] [expr {$gy - 5.5}] $gate
     drop [expr {$x - 2.0}] $gy vss
@@ -306,7 +328,7 @@ drop 60.5 $array_y vss
 name x metal1 -10.0 $x_y 1
 name z metal1 -20.0 $z_y 2
 foreach net {vcm gb gb_b gcd gcd_b vdd vss} number {3 4 5 6 7 8 9} {
-    name $net metal3 -51.5 $rail($net) $number
+    name $net metal3 -65.0 $rail($net) $number
 }
 
 # Write the cells and the GDS

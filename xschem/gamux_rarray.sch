@@ -270,7 +270,7 @@ well junctions carry no device here,
 because Magic extracts none from the
 layout; their capacitance comes with the
 extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=21.7 L=21.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
@@ -292,7 +292,7 @@ fingers on one drain: 0.5 kohm at tt,
 when off. Its source is vcm, so the
 floating plate swings about vcm at gains
 2 and 4 and never forward-biases.} 2500 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l123 lab=x}
 C {lab_pin.sym} 2900 30 0 1 {name=l124 lab=bot_g4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=MG4 L=0.5 W=14 nf=2 mult=1
@@ -309,3 +309,18 @@ so the Z pole is cancelled by the zero of
 the X current, as CG does at gain 1. Retune
 its side (W = L) with the layout script's
 cap4_side. MG4 as MG.} 2800 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CG2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -30 0 1 {name=l129 lab=z}
+C {lab_pin.sym} 3200 30 0 1 {name=l130 lab=bot_g2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3180 160 0 0 {name=MG2 L=0.5 W=14 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3200 130 0 1 {name=l131 lab=bot_g2}
+C {lab_pin.sym} 3160 160 0 0 {name=l132 lab=gcd_b}
+C {lab_pin.sym} 3200 190 0 1 {name=l133 lab=vcm}
+C {lab_pin.sym} 3200 160 0 1 {name=l134 lab=vss}
+T {Capacitor at z for gains 1 and 2, switched
+by gcd_b. It matches R_Z C_Z to R_X C_X at
+gain 2; CG adds the rest at gain 1. Retune
+with the layout script's cap2_side. MG2 as MG.} 3100 -330 0 0 0.25 0.25 {}
