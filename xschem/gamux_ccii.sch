@@ -613,16 +613,6 @@ C {lab_pin.sym} 3380 810 0 1 {name=l241 lab=gn}
 C {lab_pin.sym} 3380 780 0 1 {name=l242 lab=gn}
 T {MNF W/L 16/1 nf 1} 3230 830 0 0 0.25 0.25 {}
 T {floating class-AB NMOS, isolated p-well} 3230 852 0 0 0.2 0.2 {}
-C {capa.sym} 3360 1040 0 0 {name=CWGP m=1 value=15f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 3360 1010 0 1 {name=l243 lab=gp}
-C {lab_pin.sym} 3360 1070 0 1 {name=l244 lab=vss}
-T {CWGP 15f} 3230 1090 0 0 0.25 0.25 {}
-T {estimated wire load} 3230 1112 0 0 0.2 0.2 {}
-C {capa.sym} 3360 1300 0 0 {name=CWGN m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 3360 1270 0 1 {name=l245 lab=gn}
-C {lab_pin.sym} 3360 1330 0 1 {name=l246 lab=vss}
-T {CWGN 10f} 3230 1350 0 0 0.25 0.25 {}
-T {estimated wire load} 3230 1372 0 0 0.2 0.2 {}
 T {X stage and compensation} 3860 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 0 0 0 {name=MPX L=1 W=480 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
