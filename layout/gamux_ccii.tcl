@@ -14,51 +14,73 @@ set devices {
     MNBPA  n     4     2    1  vbpa   ib     vss   vss
     MNBCP  n     4     2    1  vcp    ib     vss   vss
     MNBCS  n     2     2    1  vcasp  ib     vss   vss
-    MNTL   n     1.2   2    1  tn     ib     vss   vss
-    MNRC   n     5.6   1    1  nr     vcn    nrc   vss
-    MNR1   n     2.1   0.5  1  nrc    nr     vss   vss
-    MNCNT  n     2.4   1    1  vcn    vcn    cna   vss
-    MNCNB  n     0.5   0.7  1  cna    vcn    vss   vss
-    MNI1   n     12    1    4  fp2    y      tn    vss
-    MNI2   n     12    1    4  fp1    xs     tn    vss
-    MNC1   n     5     0.5  1  ml     vcn    fn1   vss
-    MNC2   n     5     0.5  1  gn     vcn    fn2   vss
-    MNS1   n     13.5  3    4  fn1    ml     vss   vss
-    MNS2   n     13.5  3    4  fn2    ml     vss   vss
-    MNXC   n     24    1    4  x      vcn    nx    vss
-    MNZC   n     24    1    4  z      vcn    nz    vss
-    MNX    n     9     0.5  4  nx     gn     vss   vss
-    MNZ    n     9     0.5  4  nz     gn     vss   vss
+    MNKA   n     0.42  2    1  swn    ib     vss   vss
+    MNTL   n     5     2    2  tn     ib     vss   vss
+    MNCS   n     1     4    1  vcasn  vcasn  vss   vss
+    MNRC   n     12    0.75 1  nr     vcn    nrc   vss
+    MNR1   n     15    1    1  nrc    nr     vss   vss
+    MNCNT  n     8     0.75 1  vcn    vcn    cna   vss
+    MNCNB  n     1.1   0.7  1  cna    vcn    vss   vss
+    MNSWD  n     5     2    2  swp    swp    vss   vss
+    MNSWM  n     5     2    2  tn     swp    vss   vss
+    MNSWT  n     5     2    2  pbt    swp    vss   vss
+    MNSBD  n     5     2    2  nbt    nbt    vss   vss
+    MNSB1  n     2.5   2    1  fp1    nbt    vss   vss
+    MNSB2  n     2.5   2    1  cc     nbt    vss   vss
+    MNVD   n     16    1    2  vb     vb     vss   vss
+    MNSW   n     32    1    4  swn    vsw    tn    vss
+    MNI1   n     32    1    4  cc     y      tn    vss
+    MNI2   n     32    1    4  fp1    xs     tn    vss
+    MNC1   n     32    0.5  4  ml     vcasn  fn1   vss
+    MNC2   n     32    0.5  4  gn     vcasn  fn2   vss
+    MNS1   n     24    1    4  fn1    ml     vss   vss
+    MNS2   n     24    1    4  fn2    ml     vss   vss
+    MNXC   n     120   0.75 8  x      vcn    nx    vss
+    MNZC   n     120   0.75 8  z      vcn    nz    vss
+    MNX    n     200   1    20 nx     gn     vss   vss
+    MNZ    n     200   1    20 nz     gn     vss   vss
     MNR2   niso  4     1    1  vbna   vbna   nr    nr
-    MNF2   niso  4     1    1  gpl    vbna   ml    ml
-    MNF    niso  4     1    1  gp     vbna   gn    gn
+    MNF2   niso  16    1    2  gpl    vbna   ml    ml
+    MNF    niso  16    1    2  gp     vbna   gn    gn
     MPBVP  p     16    2    2  vbp    vbp    vdd   vdd
-    MPBS   p     14.7  4    2  vbps   vbps   vdd   vdd
+    MPBS   p     4     1    1  vbps   vbps   vdd   vdd
     MPBNA  p     16    2    2  vbna   vbp    vdd   vdd
     MPBCN  p     16    2    2  vcn    vbp    vdd   vdd
-    MPCPB  p     1.2   0.5  1  cpa    vcp    vdd   vdd
-    MPCPT  p     8     1    1  vcp    vcp    cpa   vdd
+    MPBCS  p     8     2    1  vcasn  vbp    vdd   vdd
+    MPCPB  p     2.2   0.5  1  cpa    vcp    vdd   vdd
+    MPCPT  p     16    0.5  2  vcp    vcp    cpa   vdd
     MPCS   p     2     4    1  vcasp  vcasp  vdd   vdd
-    MPTL   p     4.8   2    1  tp     vbp    vdd   vdd
-    MPR1   p     8.4   0.5  2  prc    pr     vdd   vdd
-    MPRC   p     18.7  1    1  pr     vcp    prc   vdd
+    MPTL   p     20    2    4  tp     vbp    vdd   vdd
+    MPKA   p     1.6   2    1  swp    vbp    vdd   vdd
+    MPSWD  p     20    2    4  swn    swn    vdd   vdd
+    MPSWM  p     20    2    4  tp     swn    vdd   vdd
+    MPSWT  p     20    2    4  nbt    swn    vdd   vdd
+    MPSBD  p     20    2    4  pbt    pbt    vdd   vdd
+    MPSB1  p     10    2    2  fp1    pbt    vdd   vdd
+    MPSB2  p     10    2    2  cc     pbt    vdd   vdd
+    MPVD   p     32    1    4  va     va     vdd   vdd
+    MPR1   p     36    1    2  prc    pr     vdd   vdd
+    MPRC   p     16.8  0.5  2  pr     vcp    prc   vdd
     MPR2   p     12    1    2  vbpa   vbpa   pr    pr
-    MPI1   p     24    1    4  fn2    y      tp    tp
-    MPI2   p     24    1    4  fn1    xs     tp    tp
-    MPS1   p     32    4    4  fp1    vbps   vdd   vdd
-    MPS2   p     32    4    4  fp2    vbps   vdd   vdd
-    MPC1   p     20    0.5  2  gpl    vcasp  fp1   vdd
-    MPC2   p     20    0.5  2  gp     vcasp  fp2   vdd
-    MPF2   p     12    1    2  ml     vbpa   gpl   gpl
-    MPF    p     12    1    2  gn     vbpa   gp    gp
-    MPXC   p     80    1    4  x      vcp    px    vdd
-    MPZC   p     80    1    4  z      vcp    pz    vdd
-    MPX    p     36    0.5  4  px     gp     vdd   vdd
-    MPZ    p     36    0.5  4  pz     gp     vdd   vdd
-    RCP    r     0.35  4.6  1  fp2    -      cpr   vss
-    RCN    r     0.35  4.6  1  fn2    -      cnr   vss
-    CCP    c     8     8    1  x      -      cpr   -
-    CCN    c     8     8    1  x      -      cnr   -
+    MPI1   p     64    1    8  fn2    y      tp    tp
+    MPI2   p     64    1    8  fn1    xs     tp    tp
+    MPSW   p     64    1    8  swp    vsw    tp    tp
+    MPS1   p     52    1    4  fp1    vbps   vdd   vdd
+    MPS2   p     52    1    4  cc     vbps   vdd   vdd
+    MPC1   p     80    0.5  4  gpl    vcasp  fp1   vdd
+    MPC2   p     80    0.5  4  gp     vcasp  cc    vdd
+    MPF2   p     48    1    4  ml     vbpa   gpl   gpl
+    MPF    p     48    1    4  gn     vbpa   gp    gp
+    MPXC   p     280   0.5  16 x      vcp    px    vdd
+    MPZC   p     280   0.5  16 z      vcp    pz    vdd
+    MPX    p     480   1    24 px     gp     vdd   vdd
+    MPZ    p     480   1    24 pz     gp     vdd   vdd
+    RSW1   r     0.35  27   1  vsw    -      va    vss
+    RSW2   r     0.35  27   1  vb     -      vsw   vss
+    RCP    r     0.35  2.7  1  cc     -      cpr   vss
+    RCN    r     0.35  2.7  1  fn2    -      cnr   vss
+    CCP    c     16    16   1  x      -      cpr   -
+    CCN    c     16    16   1  x      -      cnr   -
 }
 
 # Rows, bottom to top
@@ -69,18 +91,15 @@ set devices {
 # dummy finger at both ends. The X and Z stacks lead their rows, so larger output
 # devices only push the rest of a row to the right.
 set rows {
-    {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNTL MNCNB}
-    {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies}}
-    {MNR2 MNF MNF2 RCP RCN CCP CCN}
-    {{split MPXC MPZC dummies} MPRC MPR2 MPF MPF2 {split MPC1 MPC2} MPCPT MPCPB MPCS MPTL {abba MPI1 MPI2 dummies}}
-    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPBVP MPBS MPBNA MPBCN}
+    {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MNVD MNSWD MNSWM MNSWT MNSBD MNSB1 MNSB2 MNTL MB0 MBVP MNBS MNBPA MNBCP MNBCS MNCS MNKA MNCNB}
+    {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies} MNSW}
+    {MNR2 MNF MNF2 RCP RCN RSW1 RSW2 CCP CCN}
+    {{split MPXC MPZC dummies} MPRC MPR2 MPF MPF2 {split MPC1 MPC2} MPCPT MPCPB MPCS MPBCS MPTL MPSWM {abba MPI1 MPI2 dummies} MPSW}
+    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPSB1 MPSB2 MPSBD MPKA MPSWD MPSWT MPVD MPBVP MPBS MPBNA MPBCN}
 }
 
-# Ports
-# The compensation node cc joins this list when the redesign brings it out. The MIM
-# top plates then move from x to cc in the device table, and cc gets a trunk of its own
-# like any other net.
-set ports {y x xs z ib vdd vss}
+# Ports, in the schematic's order
+set ports {y x xs z cc ib vdd vss}
 
 # Drawing rules (um)
 set track_pitch 0.55
