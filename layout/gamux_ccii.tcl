@@ -3,10 +3,11 @@
 # Devices
 # Each line gives the name, type, total W and L in um, layout fingers, and the nets on
 # drain, gate, source and body. Types: n and p are g5v0d10v5 devices, niso is an NMOS in
-# its own p-well over deep n-well, r is a res_high_po_0p35 (drain at its bottom end,
-# source at its top end) and c is a cap_mim_m3_1 (W by L plate, drain on the top plate,
-# source on the bottom plate). The finger count may differ from the schematic's nf,
-# because LVS merges parallel fingers.
+# its own p-well over deep n-well, r is a res_high_po_0p35 and c is a cap_mim_m3_1 (W by
+# L plate, drain on the top plate, source on the bottom plate). The finger count may
+# differ from the schematic's nf, because LVS merges parallel fingers. For r it is the
+# number of pieces drawn in series side by side, each L / n long. The drain is at the
+# bottom of the first piece and the source at the free end of the last.
 set devices {
     MB0    n     4     2    1  ib     ib     vss   vss
     MBVP   n     4     2    1  vbp    ib     vss   vss
@@ -15,16 +16,16 @@ set devices {
     MNBCP  n     4     2    1  vcp    ib     vss   vss
     MNBCS  n     2     2    1  vcasp  ib     vss   vss
     MNKA   n     0.42  2    1  swn    ib     vss   vss
-    MNTL   n     5     2    2  tn     ib     vss   vss
+    MNTL   n     5     2    1  tn     ib     vss   vss
     MNCS   n     1     4    1  vcasn  vcasn  vss   vss
     MNRC   n     12    0.75 1  nr     vcn    nrc   vss
     MNR1   n     15    1    1  nrc    nr     vss   vss
     MNCNT  n     8     0.75 1  vcn    vcn    cna   vss
     MNCNB  n     1.1   0.7  1  cna    vcn    vss   vss
-    MNSWD  n     5     2    2  swp    swp    vss   vss
-    MNSWM  n     5     2    2  tn     swp    vss   vss
-    MNSWT  n     5     2    2  pbt    swp    vss   vss
-    MNSBD  n     5     2    2  nbt    nbt    vss   vss
+    MNSWD  n     5     2    1  swp    swp    vss   vss
+    MNSWM  n     5     2    1  tn     swp    vss   vss
+    MNSWT  n     5     2    1  pbt    swp    vss   vss
+    MNSBD  n     5     2    1  nbt    nbt    vss   vss
     MNSB1  n     2.5   2    1  fp1    nbt    vss   vss
     MNSB2  n     2.5   2    1  cc     nbt    vss   vss
     MNVD   n     16    1    2  vb     vb     vss   vss
@@ -50,21 +51,21 @@ set devices {
     MPCPB  p     2.2   0.5  1  cpa    vcp    vdd   vdd
     MPCPT  p     16    0.5  2  vcp    vcp    cpa   vdd
     MPCS   p     2     4    1  vcasp  vcasp  vdd   vdd
-    MPTL   p     20    2    4  tp     vbp    vdd   vdd
+    MPTL   p     20    2    2  tp     vbp    vdd   vdd
     MPKA   p     1.6   2    1  swp    vbp    vdd   vdd
-    MPSWD  p     20    2    4  swn    swn    vdd   vdd
-    MPSWM  p     20    2    4  tp     swn    vdd   vdd
-    MPSWT  p     20    2    4  nbt    swn    vdd   vdd
-    MPSBD  p     20    2    4  pbt    pbt    vdd   vdd
-    MPSB1  p     10    2    2  fp1    pbt    vdd   vdd
-    MPSB2  p     10    2    2  cc     pbt    vdd   vdd
+    MPSWD  p     20    2    2  swn    swn    vdd   vdd
+    MPSWM  p     20    2    2  tp     swn    vdd   vdd
+    MPSWT  p     20    2    2  nbt    swn    vdd   vdd
+    MPSBD  p     20    2    2  pbt    pbt    vdd   vdd
+    MPSB1  p     10    2    1  fp1    pbt    vdd   vdd
+    MPSB2  p     10    2    1  cc     pbt    vdd   vdd
     MPVD   p     32    1    4  va     va     vdd   vdd
     MPR1   p     36    1    2  prc    pr     vdd   vdd
     MPRC   p     16.8  0.5  2  pr     vcp    prc   vdd
     MPR2   p     12    1    2  vbpa   vbpa   pr    pr
-    MPI1   p     64    1    8  fn2    y      tp    tp
-    MPI2   p     64    1    8  fn1    xs     tp    tp
-    MPSW   p     64    1    8  swp    vsw    tp    tp
+    MPI1   p     64    1    4  fn2    y      tp    tp
+    MPI2   p     64    1    4  fn1    xs     tp    tp
+    MPSW   p     64    1    4  swp    vsw    tp    tp
     MPS1   p     52    1    4  fp1    vbps   vdd   vdd
     MPS2   p     52    1    4  cc     vbps   vdd   vdd
     MPC1   p     80    0.5  4  gpl    vcasp  fp1   vdd
@@ -75,8 +76,8 @@ set devices {
     MPZC   p     280   0.5  16 z      vcp    pz    vdd
     MPX    p     480   1    24 px     gp     vdd   vdd
     MPZ    p     480   1    24 pz     gp     vdd   vdd
-    RSW1   r     0.35  27   1  vsw    -      va    vss
-    RSW2   r     0.35  27   1  vb     -      vsw   vss
+    RSW1   r     0.35  27   2  vsw    -      va    vss
+    RSW2   r     0.35  27   2  vb     -      vsw   vss
     RCP    r     0.35  2.7  1  cc     -      cpr   vss
     RCN    r     0.35  2.7  1  fn2    -      cnr   vss
     CCP    c     16    16   1  x      -      cpr   -
@@ -87,15 +88,15 @@ set devices {
 # A plain name is one device in its own guard ring. "abba A B" draws A and B in one
 # diffusion as two-finger units in ABBA order, and needs a finger count that is a
 # multiple of 4. "split A B" gives each unit its own ring, for devices that share no
-# source or drain, and is common-centroid for multiples of 4 too. "dummies" adds a
-# dummy finger at both ends. The X and Z stacks lead their rows, so larger output
+# source or drain, and is common-centroid for multiples of 4 too. A number after it sets
+# the fingers in each unit (2 by default). "dummies" adds a dummy finger at both ends. The X and Z stacks lead their rows, so larger output
 # devices only push the rest of a row to the right.
 set rows {
-    {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MNVD MNSWD MNSWM MNSWT MNSBD MNSB1 MNSB2 MNTL MB0 MBVP MNBS MNBPA MNBCP MNBCS MNCS MNKA MNCNB}
-    {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} {abba MNI1 MNI2 dummies} MNSW}
-    {MNR2 MNF MNF2 RCP RCN RSW1 RSW2 CCP CCN}
-    {{split MPXC MPZC dummies} MPRC MPR2 MPF MPF2 {split MPC1 MPC2} MPCPT MPCPB MPCS MPBCS MPTL MPSWM {abba MPI1 MPI2 dummies} MPSW}
-    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPSB1 MPSB2 MPSBD MPKA MPSWD MPSWT MPVD MPBVP MPBS MPBNA MPBCN}
+    {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNCS MNKA MNCNB}
+    {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} MNSB1 MNSB2 MNSBD MNSWT MNSWD MNSWM MNTL {abba MNI1 MNI2 dummies} MNSW MNVD}
+    {MNR2 MNF MNF2 MPF MPF2 MPCPT MPCPB MPCS MPBCS RCP RCN CCP CCN RSW1 RSW2}
+    {{split MPXC MPZC dummies 4} MPRC MPR2 {split MPC1 MPC2} MPSWD MPSWT MPTL MPSWM {abba MPI1 MPI2 dummies} MPSW}
+    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPSB1 MPSB2 MPSBD MPKA MPVD MPBVP MPBS MPBNA MPBCN}
 }
 
 # Ports, in the schematic's order
@@ -111,6 +112,7 @@ set channel_deep 4.3
 set dnwell_margin 1.3
 set ring_outside 0.55
 set ring_inside 1.03
+set resistor_pitch 0.83
 
 set generator(n) sky130_fd_pr__nfet_g5v0d10v5
 set generator(niso) sky130_fd_pr__nfet_g5v0d10v5
@@ -179,14 +181,20 @@ proc row_units {entry} {
     if {[llength $entry] == 1} {
         return [list [lrepeat [device $entry nf] $entry]]
     }
-    lassign $entry style a b dummies
+    lassign $entry style a b
+    set dummies [expr {"dummies" in $entry}]
+    set size [lsearch -inline -regexp [lrange $entry 3 end] {^[0-9]+$}]
     foreach key {type w l nf} {
         if {[device $a $key] ne [device $b $key]} {
             error "$a and $b differ in $key, so they cannot be matched"
         }
     }
     set nf [device $a nf]
-    set size [expr {$nf % 2 == 0 ? 2 : 1}]
+    if {$size eq ""} {
+        set size [expr {$nf % 2 == 0 ? 2 : 1}]
+    } elseif {$style ne "split" || $nf % $size != 0} {
+        error "$a and $b cannot be split into units of $size fingers"
+    }
     set count [expr {$nf / $size}]
     if {$style eq "abba" && ($nf % 4 != 0)} {
         error "$a and $b need a multiple of 4 fingers for ABBA"
@@ -198,7 +206,7 @@ proc row_units {entry} {
     if {$style eq "abba"} {
         set units [list [concat {*}$units]]
     }
-    if {$dummies eq "dummies"} {
+    if {$dummies} {
         lset units 0 [linsert [lindex $units 0] 0 -]
         lset units end [concat [lindex $units end] -]
     }
@@ -308,7 +316,9 @@ foreach row $rows {
                 dict set unit stripes {}
                 dict set unit gates {}
             } elseif {$type eq "r"} {
-                dict set params l [device $name l]
+                dict set unit l [expr {double([device $name l]) / $nf}]
+                dict set params l [dict get $unit l]
+                dict set params nx $nf
                 dict set params hv_guard 1
                 dict set params viagl 100
                 dict set unit stripes [list [device $name drain]]
@@ -370,7 +380,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 # A wire runs on metal1 from a point in the unit to a metal2 track in the channel below
 # the row (diffusion stripes, rings) or above it (gates, resistor tops).
 proc unit_wires {unit ox oy} {
-    global gate_contact dnwell_margin
+    global gate_contact dnwell_margin resistor_pitch
     set kind [dict get $unit kind]
     set down {}
     set up {}
@@ -379,9 +389,17 @@ proc unit_wires {unit ox oy} {
     }
     if {$kind eq "r"} {
         set reach [expr {[dict get $unit l] / 2.0 + 1.0}]
-        lappend down [list $ox [expr {$oy - $reach}] [lindex [dict get $unit stripes] 0]]
-        lappend up [list $ox [expr {$oy + $reach}] [lindex [dict get $unit gates] 0]]
-        lappend down [list [expr {$ox - 0.8}] $oy [dict get $unit body]]
+        set pieces [dict get $unit nf]
+        set first [expr {$ox - ($pieces - 1) * $resistor_pitch / 2.0}]
+        set last [expr {$ox + ($pieces - 1) * $resistor_pitch / 2.0}]
+        set source [lindex [dict get $unit gates] 0]
+        lappend down [list $first [expr {$oy - $reach}] [lindex [dict get $unit stripes] 0]]
+        if {$pieces % 2} {
+            lappend up [list $last [expr {$oy + $reach}] $source]
+        } else {
+            lappend down [list $last [expr {$oy - $reach}] $source]
+        }
+        lappend down [list [expr {$first - 0.8}] $oy [dict get $unit body]]
         return [list $down $up]
     }
     set nf [dict get $unit nf]
@@ -680,6 +698,20 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 }
 
+# Join resistor pieces in series, alternately at the top and the bottom
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach unit [lindex $units $r] {
+        if {[dict get $unit kind] ne "r"} continue
+        set first [expr {[dict get $unit x] - ([dict get $unit nf] - 1) * $resistor_pitch / 2.0}]
+        set reach [expr {[dict get $unit l] / 2.0 + 1.0}]
+        for {set i 0} {$i < [dict get $unit nf] - 1} {incr i} {
+            set x [expr {$first + $i * $resistor_pitch}]
+            set y [expr {[dict get $unit y] + ($i % 2 ? -$reach : $reach)}]
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + $resistor_pitch + 0.13}] [expr {$y + 0.25}]
+        }
+    }
+}
+
 # Draw the metal2 tracks and join them to their trunks with via2
 dict for {key range} $bounds {
     lassign $range low high
@@ -720,17 +752,24 @@ foreach name $capacitors {
 }
 puts "joined [llength $capacitors] capacitors"
 
-# Draw the trunks and label the ports on them
+# Draw the trunks
 foreach net $trunks {
     set tx $trunk_x($net)
-    set low [expr {$trunk_low($net) - 0.34}]
-    set high [expr {$trunk_high($net) + 0.34}]
-    rect m3 [expr {$tx - 0.2}] $low [expr {$tx + 0.2}] $high
-    if {$net in $ports} {
-        box values [um [expr {$tx - 0.2}]] [um $low] [um [expr {$tx + 0.2}]] [um [expr {$low + 0.4}]]
-        label $net center metal3
-    }
+    set trunk_low($net) [expr {$trunk_low($net) - 0.34}]
+    set trunk_high($net) [expr {$trunk_high($net) + 0.34}]
+    rect m3 [expr {$tx - 0.2}] $trunk_low($net) [expr {$tx + 0.2}] $trunk_high($net)
 }
+
+# Label the ports at the foot of their trunks, in the schematic's order
+set index 0
+foreach net $ports {
+    set tx $trunk_x($net)
+    box values [um [expr {$tx - 0.2}]] [um $trunk_low($net)] [um [expr {$tx + 0.2}]] \
+        [um [expr {$trunk_low($net) + 0.4}]]
+    label $net center metal3
+    port make [incr index]
+}
+puts "labelled [llength $ports] ports"
 
 # Save the cell and its generated devices
 select top cell
