@@ -88,8 +88,9 @@ set devices {
 # A plain name is one device in its own guard ring. "abba A B" draws A and B in one
 # diffusion as two-finger units in ABBA order, and needs a finger count that is a
 # multiple of 4. "split A B" gives each unit its own ring, for devices that share no
-# source or drain, and is common-centroid for multiples of 4 too. A number after it sets
-# the fingers in each unit (2 by default). "dummies" adds a dummy finger at both ends. The X and Z stacks lead their rows, so larger output
+# source or drain. A number after it sets the fingers in each unit (2 by default), and
+# the split is common-centroid when each device gets an even number of units. "dummies"
+# adds a dummy finger at both ends. The X and Z stacks lead their rows, so larger output
 # devices only push the rest of a row to the right.
 set rows {
     {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNCS MNKA MNCNB}
