@@ -234,24 +234,31 @@ Layout
 ------
 
 The conveyor is drawn by ``layout/gamux_ccii.tcl`` from the kit's Magic generators, and
-``make build/layout/gamux_ccii.gds`` draws it alone. The first cut, on the present sizes,
-is 92.0 x 89.6 um, clean in the KLayout and Magic decks and matched by LVS. Its extracted
-wiring (capacitance only, 929 fF in all) loads the main nets as follows.
+``make build/layout/gamux_ccii.gds`` draws it alone. The NMOS devices take the bottom two rows
+and the PMOS devices the top two, each row led by its X and Z stack. The middle row holds the
+isolated floating NMOS devices beside the floating PMOS, the cascode bias, the compensation
+and the divider of the constant-gm switch. On the final sizes the cell is 136.5 x 134.4 um,
+clean in the KLayout and Magic decks and matched by LVS (73 devices, 8 ports). Its extracted
+wiring (capacitance only, 2269 fF in all) loads the main nets as follows.
 
 ====  =============
 Net   Wiring (fF)
 ====  =============
-gp    43.5
-gn    33.6
-x     57.3
-z     22.0
+gp    202.0
+gn    124.5
+x     161.6
+z     77.5
+cc    65.5
 ====  =============
 
+Most of the load on gp is coupling to vdd (85 fF) and to the drains px and pz of the output
+mains (27 fF each). On x, 48 fF is coupling to the bottom plates cpr and cnr, in parallel
+with the compensation MIMs.
+
 Ideal wire loads refused by LVS
-   The lvs check fails on the ideal capacitors CWGP and CWGN, the schematic's estimates of
-   the gate line loads (``signoff extract`` alone passes). They leave the schematic when
-   the layout lands. Until then you must delete them from your copy of the schematic
-   before you run the lvs check.
+   The lvs check failed on the ideal capacitors CWGP and CWGN, the schematic's estimates of
+   the gate line loads (``signoff extract`` alone passed). They were removed from the
+   schematic once the cell was drawn, because the extracted netlist carries the real wiring.
 
 Identical devices dropped
    Magic will not place a cell on an exact copy of itself. Every device was generated at
@@ -280,3 +287,17 @@ Resistors extracted as generic poly
    place of res_high_po. Loading the DRC style also switches the CIF output style, and the
    GDS written in it lacks the high-po marker. The script now counts DRC errors after the
    GDS is written.
+
+Rows of unequal width
+   With the schematic's finger counts the first draw of the final sizes was 192.8 x 151.2 um,
+   with the PMOS cascode row at 193 um and the NMOS cascode row at 77 um. MPXC and MPZC were
+   16 two-finger units, each in a guard ring of its own, and the L = 2 um mirrors were short
+   fingers in rows 20 um high. MPXC and MPZC are now split into units of four fingers, the
+   mirrors are drawn with fewer and wider fingers, and the switch mirrors and cascode bias
+   moved to the narrower rows.
+
+Divider resistors taller than their row
+   Drawn straight, the 27 um RSW1 and RSW2 made the middle row 33 um high against about
+   20 um for the others. The generator's snake mode does not help, because Magic extracts
+   23.1 um from three 9 um segments. Each resistor is now two 13.5 um pieces in one guard
+   ring, joined in series on metal1, and LVS merges the pieces.
