@@ -9,7 +9,7 @@ TOOLS := xschem ngspice tclsh magic signoff
 BUILD := build
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlist layout tools test channel check table clean
+.PHONY: all netlist layout tools test channel check table crossings clean
 all: netlist
 
 # Check the kit and the tools
@@ -67,6 +67,13 @@ check: netlist layout test
 	done
 	@echo; echo "Open items (signoff/pending):"; cat signoff/pending
 	@$(MAKE) --no-print-directory table
+
+# Run each block's shortest bench once at the crossing corners; this sweep is not part of CI
+crossings: netlist layout
+	@status=0; \
+	signoff sim benches/crossings.toml ctrl mux stab switch startup \
+	  --corner ff_hot_low,ss_cold_rlow,ff_cold_rhigh --out $(BUILD)/crossings || status=1; \
+	cat $(BUILD)/crossings/spec/table.md; exit $$status
 
 # Collect the block figures of the last sign-off run
 table: | tools

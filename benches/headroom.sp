@@ -38,7 +38,7 @@ rgcdb gcdbsrc gcd_b 1k
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 iibb vdd ibb 15u
 xbuffer zg out out out ccb ibb vdd 0 gamux_ccii
-xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
+xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
 

@@ -15,7 +15,7 @@ vgcd_b gcd_b 0 {(1 - gain1)*vdd}
 xgain y x x zg cc_gain ib_gain vdd 0 gamux_ccii
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 xbuffer zg out out out cc_buf ib_buf vdd 0 gamux_ccii
-xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
+xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
 

@@ -18,10 +18,10 @@ set devices {
     MNKA   n     0.42  2    1  swn    ib     vss   vss
     MNTL   n     5     2    1  tn     ib     vss   vss
     MNCS   n     1     4    1  vcasn  vcasn  vss   vss
-    MNRC   n     12    0.75 1  nr     vcn    nrc   vss
-    MNR1   n     15    1    1  nrc    nr     vss   vss
+    MNRC   n     18.4  0.75 1  nr     vcn    nrc   vss
+    MNR1   n     17.25 1    1  nrc    nr     vss   vss
     MNCNT  n     8     0.75 1  vcn    vcn    cna   vss
-    MNCNB  n     1.1   0.7  1  cna    vcn    vss   vss
+    MNCNB  n     1.3   0.7  1  cna    vcn    vss   vss
     MNSWD  n     5     2    1  swp    swp    vss   vss
     MNSWM  n     5     2    1  tn     swp    vss   vss
     MNSWT  n     5     2    1  pbt    swp    vss   vss
@@ -36,8 +36,8 @@ set devices {
     MNC2   n     32    0.5  4  gn     vcasn  fn2   vss
     MNS1   n     24    1    4  fn1    ml     vss   vss
     MNS2   n     24    1    4  fn2    ml     vss   vss
-    MNXC   n     120   0.75 8  x      vcn    nx    vss
-    MNZC   n     120   0.75 8  z      vcn    nz    vss
+    MNXC   n     160   0.75 8  x      vcn    nx    vss
+    MNZC   n     160   0.75 8  z      vcn    nz    vss
     MNX    n     200   1    20 nx     gn     vss   vss
     MNZ    n     200   1    20 nz     gn     vss   vss
     MNR2   niso  4     1    1  vbna   vbna   nr    nr
@@ -48,7 +48,7 @@ set devices {
     MPBNA  p     16    2    2  vbna   vbp    vdd   vdd
     MPBCN  p     16    2    2  vcn    vbp    vdd   vdd
     MPBCS  p     8     2    1  vcasn  vbp    vdd   vdd
-    MPCPB  p     2.2   0.5  1  cpa    vcp    vdd   vdd
+    MPCPB  p     2.6   0.5  1  cpa    vcp    vdd   vdd
     MPCPT  p     16    0.5  2  vcp    vcp    cpa   vdd
     MPCS   p     2     4    1  vcasp  vcasp  vdd   vdd
     MPTL   p     20    2    2  tp     vbp    vdd   vdd
@@ -60,8 +60,8 @@ set devices {
     MPSB1  p     10    2    1  fp1    pbt    vdd   vdd
     MPSB2  p     10    2    1  cc     pbt    vdd   vdd
     MPVD   p     32    1    4  va     va     vdd   vdd
-    MPR1   p     36    1    2  prc    pr     vdd   vdd
-    MPRC   p     16.8  0.5  2  pr     vcp    prc   vdd
+    MPR1   p     41.4  1    2  prc    pr     vdd   vdd
+    MPRC   p     24.84 0.5  2  pr     vcp    prc   vdd
     MPR2   p     12    1    2  vbpa   vbpa   pr    pr
     MPI1   p     64    1    4  fn2    y      tp    tp
     MPI2   p     64    1    4  fn1    xs     tp    tp
@@ -72,8 +72,8 @@ set devices {
     MPC2   p     80    0.5  4  gp     vcasp  cc    vdd
     MPF2   p     48    1    4  ml     vbpa   gpl   gpl
     MPF    p     48    1    4  gn     vbpa   gp    gp
-    MPXC   p     280   0.5  16 x      vcp    px    vdd
-    MPZC   p     280   0.5  16 z      vcp    pz    vdd
+    MPXC   p     360   0.5  24 x      vcp    px    vdd
+    MPZC   p     360   0.5  24 z      vcp    pz    vdd
     MPX    p     480   1    24 px     gp     vdd   vdd
     MPZ    p     480   1    24 pz     gp     vdd   vdd
     RSW1   r     0.35  27   2  vsw    -      va    vss

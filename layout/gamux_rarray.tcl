@@ -2,7 +2,7 @@
 
 # Sides of the MIM capacitors in um, the same as in xschem/gamux_rarray.sch: CG at z for gain 1,
 # CG2 at z for gains 1 and 2, and CX4 at x for gain 4
-set cap_side 19.5
+set cap_side 22.3
 set cap2_side 9
 set cap4_side 21
 

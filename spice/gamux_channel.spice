@@ -18,7 +18,7 @@ xarray x zg vcm gb gb_b gcd gcd_b vdd vss gamux_rarray
 * Output buffer, Z copy tied to the output
 * The MIM on its compensation node slows its X loop for the 2 pF load.
 xbuffer zg out out out cc_buf ib_buf vdd vss gamux_ccii
-xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
+xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 
 * Bias distribution
 xbias ib ib_gain ib_buf vdd vss gamux_bias

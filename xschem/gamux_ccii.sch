@@ -106,7 +106,7 @@ C {lab_pin.sym} 580 290 0 1 {name=l39 lab=nr}
 C {lab_pin.sym} 580 260 0 1 {name=l40 lab=nr}
 T {MNR2 W/L 4/1 nf 1} 430 310 0 0 0.25 0.25 {}
 T {MNF replica, 10 uA} 430 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 520 0 0 {name=MNRC L=0.75 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 520 0 0 {name=MNRC L=0.75 W=18.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -114,9 +114,9 @@ C {lab_pin.sym} 540 520 0 0 {name=l41 lab=vcn}
 C {lab_pin.sym} 580 490 0 1 {name=l42 lab=nr}
 C {lab_pin.sym} 580 550 0 1 {name=l43 lab=nrc}
 C {lab_pin.sym} 580 520 0 1 {name=l44 lab=vss}
-T {MNRC W/L 12/0.75 nf 1} 430 570 0 0 0.25 0.25 {}
+T {MNRC W/L 18.4/0.75 nf 1} 430 570 0 0 0.25 0.25 {}
 T {MNXC replica at 1/10 of its width} 430 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 780 0 0 {name=MNR1 L=1 W=15 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 780 0 0 {name=MNR1 L=1 W=17.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -124,9 +124,9 @@ C {lab_pin.sym} 540 780 0 0 {name=l45 lab=nr}
 C {lab_pin.sym} 580 750 0 1 {name=l46 lab=nrc}
 C {lab_pin.sym} 580 810 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 580 780 0 1 {name=l48 lab=vss}
-T {MNR1 W/L 15/1 nf 1} 430 830 0 0 0.25 0.25 {}
+T {MNR1 W/L 17.25/1 nf 1} 430 830 0 0 0.25 0.25 {}
 T {MNX replica at 1/13, sets 86 uA standby} 430 852 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1040 0 0 {name=MPR1 L=1 W=36 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1040 0 0 {name=MPR1 L=1 W=41.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -134,9 +134,9 @@ C {lab_pin.sym} 540 1040 0 0 {name=l49 lab=pr}
 C {lab_pin.sym} 580 1010 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 580 1070 0 1 {name=l51 lab=prc}
 C {lab_pin.sym} 580 1040 0 1 {name=l52 lab=vdd}
-T {MPR1 W/L 36/1 nf 2} 430 1090 0 0 0.25 0.25 {}
+T {MPR1 W/L 41.4/1 nf 2} 430 1090 0 0 0.25 0.25 {}
 T {MPX replica at 1/13, sets 86 uA standby} 430 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPRC L=0.5 W=16.8 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPRC L=0.5 W=24.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 540 1300 0 0 {name=l53 lab=vcp}
 C {lab_pin.sym} 580 1270 0 1 {name=l54 lab=prc}
 C {lab_pin.sym} 580 1330 0 1 {name=l55 lab=pr}
 C {lab_pin.sym} 580 1300 0 1 {name=l56 lab=vdd}
-T {MPRC W/L 16.8/0.5 nf 2} 430 1350 0 0 0.25 0.25 {}
+T {MPRC W/L 24.84/0.5 nf 2} 430 1350 0 0 0.25 0.25 {}
 T {MPXC replica at 1/10 of its width} 430 1372 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1560 0 0 {name=MPR2 L=1 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1140 290 0 1 {name=l67 lab=cna}
 C {lab_pin.sym} 1140 260 0 1 {name=l68 lab=vss}
 T {MNCNT W/L 8/0.75 nf 1} 990 310 0 0 0.25 0.25 {}
 T {MNXC replica at its standby density} 990 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 520 0 0 {name=MNCNB L=0.7 W=1.1 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 520 0 0 {name=MNCNB L=0.7 W=1.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -185,9 +185,9 @@ C {lab_pin.sym} 1100 520 0 0 {name=l69 lab=vcn}
 C {lab_pin.sym} 1140 490 0 1 {name=l70 lab=cna}
 C {lab_pin.sym} 1140 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1140 520 0 1 {name=l72 lab=vss}
-T {MNCNB W/L 1.1/0.7 nf 1} 990 570 0 0 0.25 0.25 {}
+T {MNCNB W/L 1.3/0.7 nf 1} 990 570 0 0 0.25 0.25 {}
 T {triode, holds MNX Vds near 0.3 V for its ro} 990 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 780 0 0 {name=MPCPB L=0.5 W=2.2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 780 0 0 {name=MPCPB L=0.5 W=2.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1100 780 0 0 {name=l73 lab=vcp}
 C {lab_pin.sym} 1140 750 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 1140 810 0 1 {name=l75 lab=cpa}
 C {lab_pin.sym} 1140 780 0 1 {name=l76 lab=vdd}
-T {MPCPB W/L 2.2/0.5 nf 1} 990 830 0 0 0.25 0.25 {}
+T {MPCPB W/L 2.6/0.5 nf 1} 990 830 0 0 0.25 0.25 {}
 T {triode, holds MPX Vds near 0.3 V for its ro} 990 852 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 1040 0 0 {name=MPCPT L=0.5 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -624,7 +624,7 @@ C {lab_pin.sym} 3940 30 0 1 {name=l249 lab=px}
 C {lab_pin.sym} 3940 0 0 1 {name=l250 lab=vdd}
 T {MPX W/L 480/1 nf 24} 3790 50 0 0 0.25 0.25 {}
 T {X main, long L for copy accuracy} 3790 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 260 0 0 {name=MPXC L=0.5 W=280 nf=14 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 260 0 0 {name=MPXC L=0.5 W=360 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -632,9 +632,9 @@ C {lab_pin.sym} 3900 260 0 0 {name=l251 lab=vcp}
 C {lab_pin.sym} 3940 230 0 1 {name=l252 lab=px}
 C {lab_pin.sym} 3940 290 0 1 {name=l253 lab=x}
 C {lab_pin.sym} 3940 260 0 1 {name=l254 lab=vdd}
-T {MPXC W/L 280/0.5 nf 14} 3790 310 0 0 0.25 0.25 {}
+T {MPXC W/L 360/0.5 nf 24} 3790 310 0 0 0.25 0.25 {}
 T {X cascode} 3790 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3920 520 0 0 {name=MNXC L=0.75 W=120 nf=8 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3920 520 0 0 {name=MNXC L=0.75 W=160 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -642,7 +642,7 @@ C {lab_pin.sym} 3900 520 0 0 {name=l255 lab=vcn}
 C {lab_pin.sym} 3940 490 0 1 {name=l256 lab=x}
 C {lab_pin.sym} 3940 550 0 1 {name=l257 lab=nx}
 C {lab_pin.sym} 3940 520 0 1 {name=l258 lab=vss}
-T {MNXC W/L 120/0.75 nf 8} 3790 570 0 0 0.25 0.25 {}
+T {MNXC W/L 160/0.75 nf 8} 3790 570 0 0 0.25 0.25 {}
 T {X cascode} 3790 592 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3920 780 0 0 {name=MNX L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -675,7 +675,7 @@ C {lab_pin.sym} 4500 30 0 1 {name=l269 lab=pz}
 C {lab_pin.sym} 4500 0 0 1 {name=l270 lab=vdd}
 T {MPZ W/L 480/1 nf 24} 4350 50 0 0 0.25 0.25 {}
 T {identical to MPX} 4350 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4480 260 0 0 {name=MPZC L=0.5 W=280 nf=14 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4480 260 0 0 {name=MPZC L=0.5 W=360 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -683,9 +683,9 @@ C {lab_pin.sym} 4460 260 0 0 {name=l271 lab=vcp}
 C {lab_pin.sym} 4500 230 0 1 {name=l272 lab=pz}
 C {lab_pin.sym} 4500 290 0 1 {name=l273 lab=z}
 C {lab_pin.sym} 4500 260 0 1 {name=l274 lab=vdd}
-T {MPZC W/L 280/0.5 nf 14} 4350 310 0 0 0.25 0.25 {}
+T {MPZC W/L 360/0.5 nf 24} 4350 310 0 0 0.25 0.25 {}
 T {identical to MPXC} 4350 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 520 0 0 {name=MNZC L=0.75 W=120 nf=8 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 520 0 0 {name=MNZC L=0.75 W=160 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -693,7 +693,7 @@ C {lab_pin.sym} 4460 520 0 0 {name=l275 lab=vcn}
 C {lab_pin.sym} 4500 490 0 1 {name=l276 lab=z}
 C {lab_pin.sym} 4500 550 0 1 {name=l277 lab=nz}
 C {lab_pin.sym} 4500 520 0 1 {name=l278 lab=vss}
-T {MNZC W/L 120/0.75 nf 8} 4350 570 0 0 0.25 0.25 {}
+T {MNZC W/L 160/0.75 nf 8} 4350 570 0 0 0.25 0.25 {}
 T {identical to MNXC} 4350 592 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 780 0 0 {name=MNZ L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
