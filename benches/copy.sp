@@ -3,7 +3,9 @@
 * Supplies and reference
 vsupply vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-rcm mid vcm 10
+* vcm is stiff: the z holders return their current into it, and a soft vcm lets the operating point
+* latch with x near vdd and z below vss
+vref mid vcm 0
 
 * One ramp sets each input to vcm plus its share over the gain
 * A slow transient ramp stands in for a dc sweep, which needs gmin stepping at every point here.

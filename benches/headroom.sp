@@ -42,6 +42,31 @@ xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
 rload out vcm 10k
 cload out vcm 2p
 
+* Probe copies of the X-stage devices. Each kit device here sees, through unity-gain sources,
+* the terminal voltages of the device of the same name in xdut, so its threshold, overdrive and
+* drain current are that device's own. The extracted netlist renumbers the cell's devices, so
+* they can't be probed by name. Sizes follow gamux_ccii.
+.subckt probe_n d g s b w=1 l=1 nf=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sky130_fd_pr__nfet_g5v0d10v5 W={w} L={l} nf={nf}
+.ends
+.subckt probe_p d g s b w=1 l=1 nf=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sky130_fd_pr__pfet_g5v0d10v5 W={w} L={l} nf={nf}
+.ends
+xpmnx xdut.nx xdut.gn 0 0 probe_n w=200 l=1 nf=10
+xpmpx xdut.px xdut.gp vdd vdd probe_p w=480 l=1 nf=24
+xpmnxc x xdut.vcn xdut.nx 0 probe_n w=160 l=0.75 nf=8
+xpmpxc x xdut.vcp xdut.px vdd probe_p w=360 l=0.5 nf=24
+xpmnf xdut.gp xdut.vbna xdut.gn xdut.gn probe_n w=16 l=1 nf=1
+xpmpf xdut.gn xdut.vbpa xdut.gp xdut.gp probe_p w=48 l=1 nf=2
+
 * Second gain stage at the gain-2 full scale, x into 5 kohm and z ramped by a source
 * y sources 120 uA from x for the first 20 us and sinks it after. z ramps from mid-rail to vdd
 * in the first half and from vss to mid-rail in the second, at 100 mV/us. A dc sweep cannot
@@ -58,20 +83,20 @@ set wr_singlescale
 op
 
 * Overdrive, threshold and drain current of each X-stage device
-let ov_mnx = abs(@m.xdut.xmnx.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xdut.xmnx.msky130_fd_pr__nfet_g5v0d10v5[vth])
-let ov_mpx = abs(@m.xdut.xmpx.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xdut.xmpx.msky130_fd_pr__pfet_g5v0d10v5[vth])
-let ov_mnxc = abs(@m.xdut.xmnxc.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xdut.xmnxc.msky130_fd_pr__nfet_g5v0d10v5[vth])
-let ov_mpxc = abs(@m.xdut.xmpxc.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xdut.xmpxc.msky130_fd_pr__pfet_g5v0d10v5[vth])
-let ov_mnf = abs(@m.xdut.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xdut.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vth])
-let ov_mpf = abs(@m.xdut.xmpf.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xdut.xmpf.msky130_fd_pr__pfet_g5v0d10v5[vth])
-let vth_mnf = abs(@m.xdut.xmnf.msky130_fd_pr__nfet_g5v0d10v5[vth])
-let vth_mpf = abs(@m.xdut.xmpf.msky130_fd_pr__pfet_g5v0d10v5[vth])
-let id_mnx = abs(@m.xdut.xmnx.msky130_fd_pr__nfet_g5v0d10v5[id])
-let id_mpx = abs(@m.xdut.xmpx.msky130_fd_pr__pfet_g5v0d10v5[id])
-let id_mnxc = abs(@m.xdut.xmnxc.msky130_fd_pr__nfet_g5v0d10v5[id])
-let id_mpxc = abs(@m.xdut.xmpxc.msky130_fd_pr__pfet_g5v0d10v5[id])
-let id_mnf = abs(@m.xdut.xmnf.msky130_fd_pr__nfet_g5v0d10v5[id])
-let id_mpf = abs(@m.xdut.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id])
+let ov_mnx = abs(@m.xpmnx.xm.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xpmnx.xm.msky130_fd_pr__nfet_g5v0d10v5[vth])
+let ov_mpx = abs(@m.xpmpx.xm.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xpmpx.xm.msky130_fd_pr__pfet_g5v0d10v5[vth])
+let ov_mnxc = abs(@m.xpmnxc.xm.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xpmnxc.xm.msky130_fd_pr__nfet_g5v0d10v5[vth])
+let ov_mpxc = abs(@m.xpmpxc.xm.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xpmpxc.xm.msky130_fd_pr__pfet_g5v0d10v5[vth])
+let ov_mnf = abs(@m.xpmnf.xm.msky130_fd_pr__nfet_g5v0d10v5[vgs]) - abs(@m.xpmnf.xm.msky130_fd_pr__nfet_g5v0d10v5[vth])
+let ov_mpf = abs(@m.xpmpf.xm.msky130_fd_pr__pfet_g5v0d10v5[vgs]) - abs(@m.xpmpf.xm.msky130_fd_pr__pfet_g5v0d10v5[vth])
+let vth_mnf = abs(@m.xpmnf.xm.msky130_fd_pr__nfet_g5v0d10v5[vth])
+let vth_mpf = abs(@m.xpmpf.xm.msky130_fd_pr__pfet_g5v0d10v5[vth])
+let id_mnx = abs(@m.xpmnx.xm.msky130_fd_pr__nfet_g5v0d10v5[id])
+let id_mpx = abs(@m.xpmpx.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
+let id_mnxc = abs(@m.xpmnxc.xm.msky130_fd_pr__nfet_g5v0d10v5[id])
+let id_mpxc = abs(@m.xpmpxc.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
+let id_mnf = abs(@m.xpmnf.xm.msky130_fd_pr__nfet_g5v0d10v5[id])
+let id_mpf = abs(@m.xpmpf.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
 wrdata headroom.txt ov_mnx ov_mpx ov_mnxc ov_mpxc ov_mnf ov_mpf vth_mnf vth_mpf id_mnx id_mpx id_mnxc id_mpxc id_mnf id_mpf v(ym) v(x) v(zg)
 echo "operating point written"
 

@@ -2,7 +2,7 @@
 
 # Sides of the MIM capacitors in um, the same as in xschem/gamux_rarray.sch: CG at z for gain 1,
 # CG2 at z for gains 1 and 2, and CX4 at x for gain 4
-set cap_side 22.3
+set cap_side 23.8
 set cap2_side 9
 set cap4_side 21
 
@@ -225,7 +225,10 @@ set cap_x -38.0
 set cap_y $array_y
 set cap_half [expr {$cap_side / 2.0}]
 set cap_box [device sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cap_x $cap_y 180]
-set gx -51.0
+# The switch sits 1.6 um left of the bottom plate's strip, so that the plate's via and the
+# switch's drain wire join without a notch at any capacitor side
+set plate_x [expr {[lindex $cap_box 0] + 0.26}]
+set gx [expr {round(($plate_x - 1.6) * 200) / 200.0}]
 set gy $switch_y
 cap_switch $gx $gy
 
@@ -238,7 +241,6 @@ wire m4 0.6 -32.0 5.5 -32.0 [expr {$cap_y - $cap_half + 1.0}]
 
 # Route the bottom plate to the switch
 # The generator brings the bottom plate up to metal4 on a strip 0.26 um inside the cell's far edge.
-set plate_x [expr {[lindex $cap_box 0] + 0.26}]
 wire m4 0.48 $plate_x [expr {$cap_y - $cap_half}] $plate_x 0.5
 vias $plate_x 0.5 4
 wire m2 0.4 $plate_x 0.5 $gx 0.5 $gx [expr {$gy + 3.0}]
