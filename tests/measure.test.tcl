@@ -128,6 +128,52 @@ test bandwidth-never {a response that never falls 3 dB fails} -body {
     measure::bandwidth $freqs [pole_response 30e9 $freqs]
 } -returnCodes error -match glob -result {no fall crossing*}
 
+# Flatness up to a stop frequency
+proc peak_response {pole q freqs} {
+    set magnitudes {}
+    foreach f $freqs {
+        set u [expr {$f / $pole}]
+        lappend magnitudes [expr {1.0 / sqrt((1.0 - $u * $u) ** 2 + ($u / $q) ** 2)}]
+    }
+    return $magnitudes
+}
+
+test flatness-one-pole {a single pole at 20 MHz is 3.01 dB down at 20 MHz} -body {
+    set freqs [sweep 1e4 1e9 40]
+    measure::flatness $freqs [pole_response 20e6 $freqs] 20e6
+} -match near -result {-3.0103 0.01}
+
+test flatness-before-pole {a single pole at 40 MHz is 0.97 dB down at 20 MHz} -body {
+    set freqs [sweep 1e4 1e9 40]
+    measure::flatness $freqs [pole_response 40e6 $freqs] 20e6
+} -match near -result {-0.9691 0.01}
+
+test flatness-peak {a Q of 2 at 15 MHz peaks 6.3 dB inside the band, which the end point does not show} -body {
+    set freqs [sweep 1e4 1e9 200]
+    measure::flatness $freqs [peak_response 15e6 2.0 $freqs] 20e6
+} -match near -result {6.3 0.05}
+
+test flatness-peak-and-dip {a 2 dB peak wins over a 1 dB dip, and a 2 dB dip over a 1 dB peak} -body {
+    set freqs {1e6 5e6 10e6 20e6}
+    set up [expr {pow(10.0, 2.0 / 20)}]
+    set down [expr {pow(10.0, -1.0 / 20)}]
+    set first [measure::flatness $freqs [list 1.0 $up $down 1.0] 20e6]
+    set second [measure::flatness $freqs [list 1.0 [expr {1.0 / $up}] [expr {1.0 / $down}] 1.0] 20e6]
+    list [format %.3f $first] [format %.3f $second]
+} -result {2.000 -2.000}
+
+test flatness-stop-outside {a stop beyond the sweep fails} -body {
+    measure::flatness {1e6 1e7} {1.0 1.0} 2e7
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test flatness-garbled {a non-positive magnitude fails} -body {
+    measure::flatness {1e6 5e6 1e7 2e7} {1.0 0.0 1.0 1.0} 2e7
+} -returnCodes error -match glob -result {non-positive magnitude*}
+
+test flatness-lengths {unequal lists fail} -body {
+    measure::flatness {1e6 5e6 1e7} {1.0 1.0} 5e6
+} -returnCodes error -match glob -result {3 frequencies against 2*}
+
 # Settling
 test settle-exponential {an exponential settles to 2% after ln(50) time constants} -body {
     lassign [sampled 0 10e-6 10001 {expr {10e-6 * (1.0 - exp(-$x / 1e-6))}}] xs ys

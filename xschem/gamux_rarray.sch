@@ -270,7 +270,7 @@ well junctions carry no device here,
 because Magic extracts none from the
 layout; their capacitance comes with the
 extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=23.8 L=23.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
@@ -309,7 +309,7 @@ so the Z pole is cancelled by the zero of
 the X current, as CG does at gain 1. Retune
 its side (W = L) with the layout script's
 cap4_side. MG4 as MG.} 2800 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CG2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CG2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 1 {name=l129 lab=z}
 C {lab_pin.sym} 3200 30 0 1 {name=l130 lab=bot_g2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3180 160 0 0 {name=MG2 L=0.5 W=14 nf=2 mult=1

@@ -221,6 +221,39 @@ proc measure::bandwidth {freqs magnitudes} {
     return [expr {pow(10.0, $crossing)}]
 }
 
+# Largest departure in dB from the first frequency's magnitude, over the sweep up to a stop
+# frequency; a peak and a dip of equal size are told apart by sign, and the larger in size wins
+proc measure::flatness {freqs magnitudes stop} {
+    measure::rising $freqs
+    if {[llength $freqs] != [llength $magnitudes]} {
+        error "[llength $freqs] frequencies against [llength $magnitudes] magnitudes"
+    }
+    if {$stop <= [lindex $freqs 0] || $stop > [lindex $freqs end]} {
+        error "$stop lies outside the sweep, [lindex $freqs 0] to [lindex $freqs end]"
+    }
+    set reference [lindex $magnitudes 0]
+    if {$reference <= 0} {
+        error "response at the first frequency is $reference"
+    }
+    set worst 0.0
+    foreach f $freqs m $magnitudes {
+        if {$f > $stop} break
+        if {$m <= 0} {
+            error "non-positive magnitude at $f"
+        }
+        set decibels [expr {20.0 * log10($m / $reference)}]
+        if {abs($decibels) > abs($worst)} {
+            set worst $decibels
+        }
+    }
+    set last [measure::at $freqs $magnitudes $stop]
+    set decibels [expr {20.0 * log10($last / $reference)}]
+    if {abs($decibels) > abs($worst)} {
+        set worst $decibels
+    }
+    return $worst
+}
+
 # Complex arithmetic on {re im} pairs
 proc measure::cmul {a b} {
     lassign $a ar ai

@@ -12,6 +12,8 @@ measure::run {
         }
         set low [lindex $magnitudes 0]
         measure::emit yz_g${gain}_gain $low
+        # Largest departure from the low-frequency value up to 20 MHz
+        measure::emit yz_g${gain}_flat20_db [measure::flatness $freqs $magnitudes 20e6]
         foreach frequency {20 40} {
             set magnitude [measure::at $freqs $magnitudes [expr {$frequency * 1e6}]]
             measure::emit yz_g${gain}_${frequency}_db [expr {20.0 * log10($magnitude / $low)}]
