@@ -2,7 +2,11 @@ GAMUX design notes
 ==================
 
 Each entry is a failure met while designing the channel, with its cause and its fix. Figures are
-from schematic simulations unless an entry says otherwise.
+from schematic simulations unless an entry says otherwise. "Extracted core" means that
+gamux_ccii and gamux_rarray were simulated from their extracted layouts (capacitance only), with
+the multiplexer, the decoder and the bias block from their schematics; the bench and the corner
+are named with each figure, all from ``signoff sim signoff/gamux.toml BENCH --corner C`` runs on
+the tree of the entry.
 
 Resistor array
 --------------
@@ -33,10 +37,12 @@ Gain-1 peaking
    compensation capacitors sit on x, that is 15.5 um (about 490 fF), and the ratio is 0.84 to 0.97
    extracted.
 
-   When the conveyor changes, you retune only this side: W = L of CG in gamux_rarray.sch and
-   ``cap_side`` in layout/gamux_rarray.tcl. Less capacitance on x needs a smaller capacitor. The
-   switch bench prints the capacitor as it sits in circuit (cg_ff), its switch's series
-   resistance (rg_ohm) and the load it leaves on z at gains 2 and 4 (cz_ff).
+   The final array switches three such capacitors, each with its own NMOS at the bottom plate:
+   CG at z for gain 1 (gb_b, 22.2 um), CG2 at z for gains 1 and 2 (gcd_b, 12.5 um) and CX4 at x
+   for gain 4 (gcd, 21 um). When the conveyor changes, retune their sides together: W = L of
+   each in gamux_rarray.sch and ``cap_side``, ``cap2_side`` and ``cap4_side`` in
+   layout/gamux_rarray.tcl, which must agree (LVS compares them). Less capacitance on x needs
+   smaller capacitors at z.
 
 Bottom-plate switch too weak
    MG's source is vcm, so that the floating plate swings about vcm at gains 2 and 4 and never
@@ -47,10 +53,24 @@ Bottom-plate switch too weak
    switch, tt).
 
 Gain-1 bandwidth at ss_hot
-   Once the peaking is gone, gain 1 is only as fast as the conveyor's X follower, 17.8 MHz at
-   ss_hot (bench ac, extracted) against the 20 MHz floor, while gain 4 reads 16.1 MHz there. Both
-   are set by the conveyor's X loop, which the conveyor's redesign raises. The capacitor is then
-   retuned as above.
+   Once the peaking was gone, gain 1 was only as fast as the first conveyor's X follower,
+   17.8 MHz at ss_hot (bench ac, extracted array) against the 20 MHz floor, with gain 4 at
+   16.1 MHz. The redesigned conveyor (below) moved both above the floor, and the capacitors were
+   then retuned on the extracted core. CG is the steepest knob: at 25 um gain 1 read 20.2 MHz at
+   ss_hot and at 22.3 um the ratio read 0.70 at ff_cold (bench ac, extracted core). The final
+   sides give 22.4 MHz at ss_hot and a ratio of 0.81 at ff_cold.
+
+Gain-2 peaking of Y to Z
+   With CG2 at 9 um, Y to Z at gain 2 rose 1.4 to 2.0 dB above its low-frequency value below
+   20 MHz at every corner (bench yz, flat20, extracted core), against the plan's 1 dB. Moving
+   capacitance from CG to CG2 (12.5 um, CG 22.2 um, the same total at gain 1) gives 0.50 to
+   0.84 dB at gain 2, at the cost of gain 2's bandwidth at ss_hot, 30.7 to 24.3 MHz (bench ac),
+   still above gain 4's 23.7 MHz there.
+
+Switch drain wire notched against a larger capacitor
+   At a 23.8 um CG, the capacitor's bottom-plate strip came within 0.5 um of the switch's drain
+   wire, and the via pad and the wire left a metal2 notch (m2.2 in KLayout's deck, met2.2 in
+   Magic's). The script now places the switch 1.6 um left of the strip for any side.
 
 Switch bench on the extracted array
    The switch bench took each switch's current from the device's own drain current, and the
@@ -129,10 +149,12 @@ Current conveyor
 
 The conveyor keeps the first cut's topology: complementary input pairs, a folded-cascode summing
 stage with a floating class-AB control, and two identical cascoded push-pull stacks for X and Z.
-The gain stage draws 0.53 mA and the buffer 0.77 mA at tt (bench idd gives 1.35 mA for the
-channel). The compensation capacitors (CCP, CCN, 0.5 pF each) run from x into the two folding
-nodes, and the P-side folding node is the port cc, where the channel adds a 13 um MIM for the
-buffer only.
+The final cut adds constant-gm tail switches, a cascode line of its own for the NMOS folding
+branch (vcasn), a nulling resistor (about 3 kohm, res_high_po_0p35) in series with each
+compensation MIM (16 x 16 um from x into each folding node), and the P-side folding node as the
+port cc. The channel adds a 15 x 15 um MIM from the buffer's cc to out only (V1). The stacks are
+480/1 and 200/1 um mains with 360/0.5 and 160/0.75 um cascodes. The channel draws 1.29 mA at tt
+(bench idd, extracted core), against the plan's 0.9 mA (gain) and 1.4 mA (buffer) budgets.
 
 Standby current that followed the input
    With 40 to 60 uA tails, the current that the NMOS pair draws from the summing sources changes
@@ -147,6 +169,28 @@ Buffer distortion from the input transconductance
    and out read 2 dB worse than zg (-36.3 against -38.4 dBc, bench thd, ss_hot). The switches move
    each pair's tail into the other pair outside the overlap, with vsw midway between one PMOS and
    one NMOS input drop, which took out's distortion to within 1 dB of zg's.
+
+THD at ss_hot on the extracted core
+   With the drawn conveyor, THD at 3.0 V read -39.9 dBc at ss_hot (bench thd, extracted core),
+   0.1 dB short. The cascodes were widened (MPXC and MPZC 360/0.5, MNXC and MNZC 160/0.75) and the
+   output standby lowered by resizing the replica stacks (MPR1, MPRC, MNR1, MNRC), which gives -41.1 dBc at ss_hot and -44.9 to -47.3 dBc at
+   the other corners (same bench).
+
+Copy bench latched on the extracted core
+   On the extracted conveyor, the copy bench's operating point settled with x near vdd and z
+   below vss, with 0.36 A in z's junctions. Each z is held by a controlled source that returns its
+   current into vcm, and vcm sat behind 10 ohm, so the z current moved the reference of every
+   stage: a second solution that the schematic's operating point happened to miss. The bench now
+   drives vcm stiffly.
+
+Device probes on the extracted core
+   The headroom bench read each X-stage device's vgs - vth by its schematic name, which the
+   extracted netlist renumbers, so every run on the drawn core failed. The bench now places a
+   copy of each device at the bench level, with its four terminals driven by unity-gain sources
+   from the named nets of the cell, so each copy has its device's bias and reports its threshold.
+   The copies' sizes follow the schematic by hand.
+
+
 
 Compensation current conveyed to Z
    Every capacitor on x is charged by the X stack, so the Z copy conveys its current. With 1.35 pF
@@ -168,48 +212,76 @@ Copy error with Z away from X
    give 0.7% there at ss_hot and 1.1% at ff_cold, and a gain-2 copy slope of -0.47% (benches
    headroom and copy).
 
-Open rows and their attempts
-----------------------------
+Rows met after several attempts, and open rows
+----------------------------------------------
 
-THD at 3.0 V, ss_hot (binding, -40 dBc). The Z copy compresses within about 0.45 V of a rail at
-120 uA at 125 C.
+The figures of the final design below come from the extracted core, each from one
+``signoff sim`` run of the named bench at the named corner. Rows still missed are listed in
+signoff/pending.
+
+THD at 3.0 V, ss_hot (binding, -40 dBc), now met. The Z copy compresses near a rail at 120 uA
+at 125 C.
 
 1. Output mains 300/0.6 and 120/0.6, cascodes 360/0.75 and 160/1, 0.8 pF per folding node:
-   -35.7 dBc at ss_hot, with 47 degrees of margin at ff_cold (bench stab).
+   -35.7 dBc at ss_hot, with 47 degrees of margin at ff_cold (bench stab, schematic).
 2. Tail switches, cascodes of L = 1 um (480 and 240 um), 1.35 pF per folding node: -41.0 dBc at
-   ss_hot, with the 9.5 dB gain-1 peaking above.
-3. The final sizes (mains 320/1 and 130/0.8, cascodes 160/0.5 and 80/0.75, 0.5 pF): -36.6 dBc at
-   ss_hot. tt, ss_cold and ff_cold at 3.0 V read -41.9, -43.7 and -43.3 dBc.
+   ss_hot, with the 9.5 dB gain-1 peaking above (schematic).
+3. Mains 320/1 and 130/0.8, cascodes 160/0.5 and 80/0.75, 0.5 pF: -36.6 dBc at ss_hot
+   (schematic).
+4. The final sizes: -41.1 dBc at ss_hot, -44.9 dBc (tt, 3.0 V) to -45.3 dBc (ss_cold) elsewhere
+   (bench thd, extracted core).
 
-Gain-2 error under mismatch (project row, within 2%). Thirty samples at tt read -3.66 to +1.79%
-(mean -0.93%, sigma 0.91%, bench offset). The output mains are 320 and 104 um^2, but they run
-near 0.1 V of overdrive for the headroom, and the pair that carries the loop changes between
-the two input levels, so both pairs' offsets enter the slope.
+Gain-2 error under mismatch (project row, within 2%), open. The output mains are 480 and
+200 um^2 at L = 1 um, out of the kit's L = 0.5 um mismatch bin, but they run at 0.03 to 0.07 V of
+overdrive for the headroom, and the pair that carries the loop changes between the two input
+levels, so both pairs' offsets enter the slope.
 
-1. First cut, mains of 18 and 4.5 um^2 at L = 0.5 um: -4.1 to +3.6%.
+1. First cut, mains of 18 and 4.5 um^2 at L = 0.5 um: -4.1 to +3.6% (schematic).
 2. Mains of 120 and 60 um^2 at L = 0.6 um (not run with samples): the copy slope alone was
    -0.99% at gain 2 (bench copy, tt), which leaves no room for the spread.
-3. The final sizes: -3.66 to +1.79%.
+3. Mains of 320 and 104 um^2: -3.66 to +1.79% (mean -0.93%, sigma 0.91%, schematic).
+4. The final sizes: -3.78 to +2.17% (mean minus and plus 3-sigma, 30 samples at tt, bench
+   offset, extracted core).
 
-X-loop crossover of 120 MHz at ss_hot (block target). With the capacitance on x held near 1 pF,
-the least crossover is 16.3 MHz at ss_hot (ugf_min_mhz), with 60.2 degrees at ff_cold.
+X-loop crossover of 120 MHz at ss_hot (block target, stretch row ugf_min_mhz), open. Every
+capacitor on x is charged by the X stack and conveyed to Z, so the compensation cannot simply
+grow with the crossover, and the buffer, the same cell, must keep 60 degrees into 2 pF.
 
-1. Switched tails of 50 uA with 0.4 and 0.2 pF: 104 to 134 MHz at tt, but 26 to 54 degrees.
-2. Switched tails of 60 uA with 0.8 pF per node: 38 to 57 MHz at ss_hot, 48 degrees at ff_cold.
-3. The final sizes: 16.3 MHz.
+1. Switched tails of 50 uA with 0.4 and 0.2 pF: 104 to 134 MHz at tt, but 26 to 54 degrees
+   (schematic).
+2. Switched tails of 60 uA with 0.8 pF per node: 38 to 57 MHz at ss_hot, 48 degrees at ff_cold
+   (schematic).
+3. 0.5 pF per node, 12 uA tails: 16.3 MHz at ss_hot, 60.2 degrees at ff_cold (schematic).
+4. The final sizes: 13.0 MHz at ss_hot and 24.8 MHz at ff_cold, with 61.5 degrees for the gain
+   stage and 60.7 for the buffer at ff_cold (bench stab, extracted core).
 
-Z range at 120 uA within 0.3 V of the rails (block target). The headroom bench reads the Z range
-where the copy stays within 1%.
+Z range at 120 uA within 0.3 V of the rails (block target, stretch rows z_low_v and
+z_top_gap_v), open. The headroom bench reads the Z range where the copy stays within 1%.
 
 1. Cascodes of L = 0.75 and 1 um: z_low 0.45 V and z_high 2.53 V at ss_hot (scratch sweep).
-2. Cascodes of L = 1 um, 480 and 240 um: 0.395 and 2.62 V at ss_hot (bench headroom), with 34
-   degrees at ff_cold.
-3. The final sizes: 0.50 and 2.53 V at ss_hot, 0.39 and 2.55 V at ss_cold. At ff_cold the copy is
-   already 1.1% off with Z at mid-rail, so the figure is not measured there.
+2. Cascodes of L = 1 um, 480 and 240 um: 0.395 and 2.62 V at ss_hot (bench headroom,
+   schematic), with 34 degrees at ff_cold.
+3. Mains 320/1 and 130/0.8: 0.50 and 2.53 V at ss_hot (schematic).
+4. The final sizes: 0.39 V and 0.40 V below vdd at ss_hot, 0.31 and 0.40 V at ss_cold (bench
+   headroom, extracted core). At tt and ff_cold the copy is already near 1% off with Z at
+   mid-rail, so the range there reads 0.38 to 0.74 V from the copy error and not from the stack.
 
-The headroom rule also keeps the overdrive of the mains under the 0.1 V that ov_min_v asks for
-(0.04 to 0.05 V): the slow corners' 0.3 V and the fast corners' 0.1 V cannot both hold on these
-devices.
+The headroom rule also keeps the overdrive of the stacks under the 0.1 V that ov_min_v asks for:
+the final least is -0.012 V, the wide PMOS cascode in weak inversion at standby (ff_cold, bench
+headroom, extracted core). The slow corners' 0.3 V and the fast corners' 0.1 V cannot both hold
+on these devices.
+
+Z pole at 60 MHz at ss_hot (V5, stretch row zpole_mhz), open. It reads 24.8 MHz at ss_hot and
+30.2 MHz at tt at gain 4 (bench yz, extracted core), which is 520 fF on the 12.35 kohm of R_Z
+with its switch: the buffer's input, the wide Z stack's drains and the switched capacitors'
+bottom plates. The bandwidth rows hold because the capacitance on x, whose current the Z copy
+conveys, puts a zero near that pole; Y to Z stays within 1 dB up to 20 MHz at gains 1 and 2 at
+every corner (0.84 dB at worst), and at gain 4 at three corners, with 1.55 dB at ss_cold, where
+CX4 peaks Z (stretch row yz_g4_flat20_db). This row has one recorded attempt, the final design.
+
+Z rail margin in the stab cases (stretch row z_rail_margin_v), open by 2.5 mV: at 3.0 V the
+full scale of the gain stage itself ends 0.3 V from vss, and Z reaches 0.2975 V at ss_hot
+(bench stab, extracted core).
 
 Gain-1 capacitor at z
    The array's gain-1 capacitor was tuned for 0.27 pF of compensation on x. With 1.0 to 1.2 pF of
@@ -220,6 +292,36 @@ Gain-1 capacitor at z
    and step). On the extracted array, a 24 um capacitor (about 1.15 pF) gives ratios of 0.83
    (ff_cold) to 0.92 (ss_hot), a gain-1 bandwidth of 22 MHz at ss_hot and overshoot under 2%
    (scratch reruns of the ac and step decks with that side).
+
+Crossing corners
+----------------
+
+``make crossings`` runs each block's shortest bench (ctrl, mux, stab, switch, startup) once at
+the crossings that the specification's ranges allow, outside CI: ff at 3.0 V and 125 C
+(ff_hot_low), ss at 3.0 V and -40 C with resistors and capacitors low (ss_cold_rlow), and ff at
+3.6 V and -40 C with them high (ff_cold_rhigh), with the core supply at its own limits. It ran
+once on the tree with CG at 23.8 um and CG2 at 9 um, on the extracted core; stab was run again
+(``signoff sim benches/crossings.toml stab``) after the move to 22.2 and 12.5 um, which changed
+no stab figure by more than 0.1 degree.
+
+================  ===========  ============  =============  ===============================
+Figure            ff_hot_low   ss_cold_rlow  ff_cold_rhigh  Row
+================  ===========  ============  =============  ===============================
+Gain stage PM     66.0 deg     57.9 deg      65.8 deg       stability_gain_stage (60)
+Buffer PM         68.5 deg     58.4 deg      71.6 deg       stability_buffer (60)
+Mux Ron, max      219.5 ohm    315.2 ohm     111.9 ohm      block_mux_ron_max_ohm (500)
+Switch spread     1.29 %       1.69 %        0.70 %         block_ron_spread_pct (2)
+Decoder errors    0            0             0              block_ctrl_wrong_outputs (0)
+Least BBM gap     1.34 ns      1.21 ns       0.74 ns        block_bbm_gap_ctrl_ns (0)
+ib pin            0.99 V       1.13 V        1.09 V         bias_pin_voltage (1.4)
+Start-up          0 us         0 us          0 us           startup, 30 samples each (10)
+================  ===========  ============  =============  ===============================
+
+Every block works at every crossing. Both loops miss 60 degrees at ss_cold_rlow: the low MIM
+corner shrinks the compensation capacitors and the buffer's MIM, and the low resistor corner the
+nulling resistors, while the loads of the stab bench stay. Raising the compensation would cost
+THD at ss_hot (1.1 dB of margin) and the gain-4 bandwidth, so the case is listed in
+signoff/pending (crossing_ss_cold_rlow_stability) and not mended.
 
 Device thresholds at ss_cold
 ----------------------------
