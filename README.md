@@ -69,7 +69,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 | `make test` | The measurement tests alone |
 | `make crossings` | Each block's shortest bench at the three crossing corners of `benches/crossings.toml`, once, outside CI |
 
-`.ci/run` installs the packages that these commands use and runs `make check`. CI_TIME_PLACEHOLDER `make channel` took 2 minutes of wall time on an 8-core machine (1 min 59 s, on the tree of this results table).
+`.ci/run` installs the packages that these commands use and runs `make check`. On the CI machine the last recorded run of `.ci/run` took 832 s (it failed, on an earlier tree, at the pending list); the run on a clean clone of this tree is timed in the issue notes. `make channel` took 2 minutes of wall time on an 8-core machine (1 min 59 s, on the tree of this results table).
 
 ## Layout of the tree
 
