@@ -240,8 +240,8 @@ levels, so both pairs' offsets enter the slope.
 2. Mains of 120 and 60 um^2 at L = 0.6 um (not run with samples): the copy slope alone was
    -0.99% at gain 2 (bench copy, tt), which leaves no room for the spread.
 3. Mains of 320 and 104 um^2: -3.66 to +1.79% (mean -0.93%, sigma 0.91%, schematic).
-4. The final sizes: -3.78 to +2.17% (mean minus and plus 3-sigma, 30 samples at tt, bench
-   offset, extracted core).
+4. The final sizes: -3.76 to +2.07% (mean minus and plus 3-sigma, 30 samples at tt, bench
+   offset, extracted core, in the sign-off run of make check).
 
 X-loop crossover of 120 MHz at ss_hot (block target, stretch row ugf_min_mhz), open. Every
 capacitor on x is charged by the X stack and conveyed to Z, so the compensation cannot simply
@@ -271,8 +271,8 @@ the final least is -0.012 V, the wide PMOS cascode in weak inversion at standby 
 headroom, extracted core). The slow corners' 0.3 V and the fast corners' 0.1 V cannot both hold
 on these devices.
 
-Z pole at 60 MHz at ss_hot (V5, stretch row zpole_mhz), open. It reads 24.8 MHz at ss_hot and
-30.2 MHz at tt at gain 4 (bench yz, extracted core), which is 520 fF on the 12.35 kohm of R_Z
+Z pole at 60 MHz at ss_hot (V5, stretch row zpole_mhz), open. It reads 24.7 MHz at ss_hot and
+30.1 MHz at tt at gain 4 (bench yz, extracted core), which is 520 fF on the 12.35 kohm of R_Z
 with its switch: the buffer's input, the wide Z stack's drains and the switched capacitors'
 bottom plates. The bandwidth rows hold because the capacitance on x, whose current the Z copy
 conveys, puts a zero near that pole; Y to Z stays within 1 dB up to 20 MHz at gains 1 and 2 at

@@ -131,8 +131,8 @@ Cases from the second reading
      - Blocks the gain-error row for untrimmed parts
      - Copy mismatch enters the budget, and the offset bench judges the gain-2 error of its 30
        samples, mean plus and minus 3-sigma, against 2%.
-     - Row gain_error_mismatch on bench offset (mean and 3-sigma within 2%). Open: -3.78 to
-       +2.17% at tt.
+     - Row gain_error_mismatch on bench offset (mean and 3-sigma within 2%). Open: -3.76 to
+       +2.07% at tt.
    * - S2
      - Start-up. Settling timed to each output's own final value passes a bias block that never
        starts (the final value is leakage) or one stuck 30% high.
@@ -196,7 +196,7 @@ Cases from the review of the revised plan
      - Output mains at L = 1 um, 480 and 200 um^2, with their gate capacitance in the X-loop and
        buffer budgets.
      - Bench offset prints each sample's gain-2 error for row gain_error_mismatch; dc at every
-       corner (0.63 to 0.77%). Open: -3.78 to +2.17% over 30 samples at tt.
+       corner (0.63 to 0.77%). Open: -3.76 to +2.07% over 30 samples at tt.
    * - V5
      - Y to Z within 1 dB up to 40 MHz cannot hold at gain 4, ss_hot.
      - Target out of reach (no row)
@@ -204,4 +204,4 @@ Cases from the review of the revised plan
        at ss_hot.
      - Bench yz prints Y to Z at 20 and 40 MHz, its flatness up to 20 MHz and the Z pole at every
        corner. Flatness is met at gains 1 and 2 everywhere and at gain 4 except ss_cold (1.55 dB);
-       the Z pole is 24.8 MHz at ss_hot. Both are listed in signoff/pending.
+       the Z pole is 24.7 MHz at ss_hot. Both are listed in signoff/pending.

@@ -22,7 +22,7 @@ The figures below come from `signoff sim signoff/gamux.toml BENCH --corner C` ru
 | Bandwidth at gain 4 | at least 20 MHz | 32.0 MHz | 23.7 MHz (ss_hot) | met |
 | Gain-4 over gain-1 bandwidth | at least 0.75 | 0.96 | 0.81 (ff_cold) | met |
 | DC gain error at gain 2 | at most 2% | 0.66% | 0.77% (ff_cold) | met |
-| Gain-2 error, mean and 3-sigma over 30 mismatch samples (project row) | within 2% | -3.78% to +2.17% | tt only | open |
+| Gain-2 error, mean and 3-sigma over 30 mismatch samples (project row) | within 2% | -3.76% to +2.07% | tt only | open |
 | THD, 1 MHz, 2.4 Vpp out, gain 2, 3.0 V | at most -40 dBc | -44.9 dBc | -41.1 dBc (ss_hot) | met |
 | Off-channel isolation at 10 MHz, gain 4 | at least 50 dB | 110.4 dB | 107.2 dB (ss_hot) | met |
 | Step overshoot at gain 1 | at most 10% | 4.1% | 5.6% (ff_cold) | met |
@@ -69,7 +69,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 | `make test` | The measurement tests alone |
 | `make crossings` | Each block's shortest bench at the three crossing corners of `benches/crossings.toml`, once, outside CI |
 
-`.ci/run` installs the packages that these commands use and runs `make check`. On the CI machine the last recorded run of `.ci/run` took 832 s (it failed, on an earlier tree, at the pending list); the run on a clean clone of this tree is timed in the issue notes. `make channel` took 2 minutes of wall time on an 8-core machine (1 min 59 s, on the tree of this results table).
+`.ci/run` installs the packages that these commands use and runs `make check`. On an 8-core machine the whole of `.ci/run` on a clean clone, with an empty HOME, took 12 minutes 7 seconds of wall time: the sign-off run of every bench at all four corners, the 30-sample mismatch rows, the drawn core's DRC, LVS and core bench, and both planted faults. `make channel` took 2 minutes of wall time on an 8-core machine (1 min 59 s, on the tree of this results table).
 
 ## Layout of the tree
 
