@@ -13,7 +13,7 @@ GAMUX is one channel of a 3.3 V data-acquisition front end on SKY130 g5v0d10v5 d
 
 ## Results
 
-The figures below come from `signoff sim signoff/gamux.toml BENCH --corner C` runs, one bench at one corner, on the extracted core: gamux_ccii and gamux_rarray are simulated from their drawn layouts (capacitance only), the multiplexer, the decoder and the bias block from their schematics. `make check` runs the same benches at every corner through `signoff run`. The worst corner is named. Rows that are not met are listed, with their reasons, in `signoff/pending`. signoff's own tables say "on the schematic" for every row whose bench holds a cell simulated from its schematic, which every channel bench does (the multiplexer, the decoder and the bias block are not drawn).
+The figures below come from `signoff sim signoff/gamux.toml BENCH --corner C` runs, one bench at one corner, and the sign-off run of `make check` on a clean clone read the same values (it gives the mismatch row's figure). All are on the extracted core: gamux_ccii and gamux_rarray are simulated from their drawn layouts (capacitance only), the multiplexer, the decoder and the bias block from their schematics. `make check` runs the same benches at every corner through `signoff run`. The worst corner is named. Rows that are not met are listed, with their reasons, in `signoff/pending`. signoff's own tables say "on the schematic" for every row whose bench holds a cell simulated from its schematic, which every channel bench does (the multiplexer, the decoder and the bias block are not drawn).
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 | `make test` | The measurement tests alone |
 | `make crossings` | Each block's shortest bench at the three crossing corners of `benches/crossings.toml`, once, outside CI |
 
-`.ci/run` installs the packages that these commands use and runs `make check`. On an 8-core machine the whole of `.ci/run` on a clean clone, with an empty HOME, took 12 minutes 7 seconds of wall time: the sign-off run of every bench at all four corners, the 30-sample mismatch rows, the drawn core's DRC, LVS and core bench, and both planted faults. `make channel` took 2 minutes of wall time on an 8-core machine (1 min 59 s, on the tree of this results table).
+`.ci/run` installs the packages that these commands use and runs `make check`. On an 8-core machine the whole of `.ci/run` on a clean clone, with an empty HOME, took 12 minutes 7 seconds and, in a second run of the same tree's successor, 18 minutes 11 seconds of wall time: the sign-off run of every bench at all four corners, the 30-sample mismatch rows, the drawn core's DRC, LVS and core bench, and both planted faults. `make channel` took 2 minutes of wall time on an 8-core machine (1 min 59 s, on the tree of this results table).
 
 ## Layout of the tree
 
