@@ -43,9 +43,13 @@ rload out vcm 10k
 cload out vcm 2p
 
 * Probe copies of the X-stage devices. Each kit device here sees, through unity-gain sources,
-* the terminal voltages of the device of the same name in xdut, so its threshold, overdrive and
-* drain current are that device's own. The extracted netlist renumbers the cell's devices, so
-* they can't be probed by name. Sizes follow gamux_ccii.
+* the terminal voltages of the device of the same name in xdut, and reports the threshold,
+* overdrive and drain current of that device's size at that bias. The extracted netlist renumbers the cell's devices, so
+* they can't be probed by name. Sizes and finger counts follow gamux_ccii, whose nf equals the
+* drawn fingers. At tt the copies of a stack's main and cascode carry the same current within
+* 0.01%, but at ss_hot, ss_cold and ff_cold they disagree by up to 3.4%, on the schematic as on
+* the extracted core, so a copy is not an exact model of its device there (the cause was not
+* found, and copying the schematic's junction and stress parameters did not close it).
 .subckt probe_n d g s b w=1 l=1 nf=1
 ed dd 0 d 0 1
 eg gg 0 g 0 1
@@ -60,12 +64,12 @@ es ss 0 s 0 1
 eb bb 0 b 0 1
 xm dd gg ss bb sky130_fd_pr__pfet_g5v0d10v5 W={w} L={l} nf={nf}
 .ends
-xpmnx xdut.nx xdut.gn 0 0 probe_n w=200 l=1 nf=10
+xpmnx xdut.nx xdut.gn 0 0 probe_n w=200 l=1 nf=20
 xpmpx xdut.px xdut.gp vdd vdd probe_p w=480 l=1 nf=24
 xpmnxc x xdut.vcn xdut.nx 0 probe_n w=160 l=0.75 nf=8
 xpmpxc x xdut.vcp xdut.px vdd probe_p w=360 l=0.5 nf=24
-xpmnf xdut.gp xdut.vbna xdut.gn xdut.gn probe_n w=16 l=1 nf=1
-xpmpf xdut.gn xdut.vbpa xdut.gp xdut.gp probe_p w=48 l=1 nf=2
+xpmnf xdut.gp xdut.vbna xdut.gn xdut.gn probe_n w=16 l=1 nf=2
+xpmpf xdut.gn xdut.vbpa xdut.gp xdut.gp probe_p w=48 l=1 nf=4
 
 * Second gain stage at the gain-2 full scale, x into 5 kohm and z ramped by a source
 * y sources 120 uA from x for the first 20 us and sinks it after. z ramps from mid-rail to vdd

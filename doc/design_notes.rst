@@ -188,7 +188,20 @@ Device probes on the extracted core
    extracted netlist renumbers, so every run on the drawn core failed. The bench now places a
    copy of each device at the bench level, with its four terminals driven by unity-gain sources
    from the named nets of the cell, so each copy has its device's bias and reports its threshold.
-   The copies' sizes follow the schematic by hand.
+   The copies' sizes follow the schematic by hand. At tt the copies of a stack's main and cascode
+   carry the same current within 0.01%, but at ss_hot, ss_cold and ff_cold they disagree by up to
+   3.4% (ss_cold, MPX against MPXC), on the schematic as on the extracted core, although the two
+   devices are in series. Copying the schematic's junction and stress parameters did not close it,
+   and the cause was not found; the overdrive figures are good to a few mV there. The bench fails
+   when a pair disagrees by more than 10%, which a missing or renamed net would give.
+
+Schematic fingers unlike the drawn ones
+   The layout script drew 25 devices of the conveyor with other finger counts than the
+   schematic's nf (MNX and MNZ in 20 fingers of 10 um against 10 of 20 um, for one), which LVS
+   accepts because it merges parallel fingers. The schematic then simulated other finger widths
+   than the layout, and the headroom bench's copies of MNX read 2.7% more current than those of
+   MNXC in series with it on the extracted core at tt. The schematic's nf now equals the drawn
+   finger count for every device, and the copies agree at tt.
 
 
 

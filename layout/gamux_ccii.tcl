@@ -4,8 +4,8 @@
 # Each line gives the name, type, total W and L in um, layout fingers, and the nets on
 # drain, gate, source and body. Types: n and p are g5v0d10v5 devices, niso is an NMOS in
 # its own p-well over deep n-well, r is a res_high_po_0p35 and c is a cap_mim_m3_1 (W by
-# L plate, drain on the top plate, source on the bottom plate). The finger count may
-# differ from the schematic's nf, because LVS merges parallel fingers. For r it is the
+# L plate, drain on the top plate, source on the bottom plate). The finger count equals
+# the schematic's nf, so that the schematic simulates the drawn finger width. For r it is the
 # number of pieces drawn in series side by side, each L / n long. The drain is at the
 # bottom of the first piece and the source at the free end of the last.
 set devices {

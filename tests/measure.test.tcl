@@ -174,6 +174,30 @@ test flatness-lengths {unequal lists fail} -body {
     measure::flatness {1e6 5e6 1e7} {1.0 1.0} 5e6
 } -returnCodes error -match glob -result {3 frequencies against 2*}
 
+# Currents in series
+test series-current-equal {two equal currents pass and return the current in uA} -body {
+    measure::series_current mnx 75.8e-6 mnxc 75.8e-6 0.01
+} -match near -result {75.8 0.001}
+
+test series-current-apart {2% apart fails at 1%, in both orders} -body {
+    set caught 0
+    incr caught [catch {measure::series_current mnx 75.0e-6 mnxc 76.5e-6 0.01}]
+    incr caught [catch {measure::series_current mnx 76.5e-6 mnxc 75.0e-6 0.01}]
+    set caught
+} -result 2
+
+test series-current-half {a copy at half the current fails} -body {
+    measure::series_current mpx 75e-6 mpxc 37.5e-6 0.01
+} -returnCodes error -match glob -result {mpx carries 75 uA and mpxc 37.5 uA*}
+
+test series-current-zero {a dead copy fails} -body {
+    measure::series_current mpx 75e-6 mpxc 0 0.01
+} -returnCodes error -match glob -result {mpxc carries 0 A*}
+
+test series-current-garbled {a value that is no number fails} -body {
+    measure::series_current mpx nan mpxc 75e-6 0.01
+} -returnCodes error -match glob -result {mpx carries nan A*}
+
 # Settling
 test settle-exponential {an exponential settles to 2% after ln(50) time constants} -body {
     lassign [sampled 0 10e-6 10001 {expr {10e-6 * (1.0 - exp(-$x / 1e-6))}}] xs ys

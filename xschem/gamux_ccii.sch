@@ -115,7 +115,7 @@ C {lab_pin.sym} 580 490 0 1 {name=l42 lab=nr}
 C {lab_pin.sym} 580 550 0 1 {name=l43 lab=nrc}
 C {lab_pin.sym} 580 520 0 1 {name=l44 lab=vss}
 T {MNRC W/L 18.4/0.75 nf 1} 430 570 0 0 0.25 0.25 {}
-T {MNXC replica at 1/10 of its width} 430 592 0 0 0.2 0.2 {}
+T {MNXC replica at 1/8.7 of its width} 430 592 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 780 0 0 {name=MNR1 L=1 W=17.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ C {lab_pin.sym} 580 750 0 1 {name=l46 lab=nrc}
 C {lab_pin.sym} 580 810 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 580 780 0 1 {name=l48 lab=vss}
 T {MNR1 W/L 17.25/1 nf 1} 430 830 0 0 0.25 0.25 {}
-T {MNX replica at 1/13, sets 86 uA standby} 430 852 0 0 0.2 0.2 {}
+T {MNX replica at 1/11.6, 76 uA standby at tt} 430 852 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1040 0 0 {name=MPR1 L=1 W=41.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 580 1010 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 580 1070 0 1 {name=l51 lab=prc}
 C {lab_pin.sym} 580 1040 0 1 {name=l52 lab=vdd}
 T {MPR1 W/L 41.4/1 nf 2} 430 1090 0 0 0.25 0.25 {}
-T {MPX replica at 1/13, sets 86 uA standby} 430 1112 0 0 0.2 0.2 {}
+T {MPX replica at 1/11.6, 75 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPRC L=0.5 W=24.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -145,7 +145,7 @@ C {lab_pin.sym} 580 1270 0 1 {name=l54 lab=prc}
 C {lab_pin.sym} 580 1330 0 1 {name=l55 lab=pr}
 C {lab_pin.sym} 580 1300 0 1 {name=l56 lab=vdd}
 T {MPRC W/L 24.84/0.5 nf 2} 430 1350 0 0 0.25 0.25 {}
-T {MPXC replica at 1/10 of its width} 430 1372 0 0 0.2 0.2 {}
+T {MPXC replica at 1/14.5 of its width} 430 1372 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1560 0 0 {name=MPR2 L=1 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1140 1820 0 1 {name=l92 lab=vss}
 T {MNCS W/L 1/4 nf 1} 990 1870 0 0 0.25 0.25 {}
 T {long diode, MNS1 and MNS2 keep 0.45 V} 990 1892 0 0 0.2 0.2 {}
 T {Input pairs} 1620 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MPTL L=2 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MPTL L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -246,9 +246,9 @@ C {lab_pin.sym} 1660 0 0 0 {name=l93 lab=vbp}
 C {lab_pin.sym} 1700 -30 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 1700 30 0 1 {name=l95 lab=tp}
 C {lab_pin.sym} 1700 0 0 1 {name=l96 lab=vdd}
-T {MPTL W/L 20/2 nf 4} 1550 50 0 0 0.25 0.25 {}
+T {MPTL W/L 20/2 nf 2} 1550 50 0 0 0.25 0.25 {}
 T {12 uA tail} 1550 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=MPI1 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=MPI1 L=1 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -256,9 +256,9 @@ C {lab_pin.sym} 1660 260 0 0 {name=l97 lab=y}
 C {lab_pin.sym} 1700 230 0 1 {name=l98 lab=tp}
 C {lab_pin.sym} 1700 290 0 1 {name=l99 lab=fn2}
 C {lab_pin.sym} 1700 260 0 1 {name=l100 lab=tp}
-T {MPI1 W/L 64/1 nf 8} 1550 310 0 0 0.25 0.25 {}
+T {MPI1 W/L 64/1 nf 4} 1550 310 0 0 0.25 0.25 {}
 T {PMOS input, near weak inversion} 1550 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 520 0 0 {name=MPI2 L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 520 0 0 {name=MPI2 L=1 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 1660 520 0 0 {name=l101 lab=xs}
 C {lab_pin.sym} 1700 490 0 1 {name=l102 lab=tp}
 C {lab_pin.sym} 1700 550 0 1 {name=l103 lab=fn1}
 C {lab_pin.sym} 1700 520 0 1 {name=l104 lab=tp}
-T {MPI2 W/L 64/1 nf 8} 1550 570 0 0 0.25 0.25 {}
+T {MPI2 W/L 64/1 nf 4} 1550 570 0 0 0.25 0.25 {}
 T {matched to MPI1} 1550 592 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 780 0 0 {name=MNI1 L=1 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 1700 1070 0 1 {name=l111 lab=tn}
 C {lab_pin.sym} 1700 1040 0 1 {name=l112 lab=vss}
 T {MNI2 W/L 32/1 nf 4} 1550 1090 0 0 0.25 0.25 {}
 T {matched to MNI1} 1550 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 1300 0 0 {name=MNTL L=2 W=5 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 1300 0 0 {name=MNTL L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -296,10 +296,10 @@ C {lab_pin.sym} 1660 1300 0 0 {name=l113 lab=ib}
 C {lab_pin.sym} 1700 1270 0 1 {name=l114 lab=tn}
 C {lab_pin.sym} 1700 1330 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1700 1300 0 1 {name=l116 lab=vss}
-T {MNTL W/L 5/2 nf 2} 1550 1350 0 0 0.25 0.25 {}
+T {MNTL W/L 5/2 nf 1} 1550 1350 0 0 0.25 0.25 {}
 T {12 uA tail} 1550 1372 0 0 0.2 0.2 {}
 T {Constant-gm tail switches} 2180 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 0 0 0 {name=MPSW L=1 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 0 0 0 {name=MPSW L=1 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -307,9 +307,9 @@ C {lab_pin.sym} 2220 0 0 0 {name=l117 lab=vsw}
 C {lab_pin.sym} 2260 -30 0 1 {name=l118 lab=tp}
 C {lab_pin.sym} 2260 30 0 1 {name=l119 lab=swp}
 C {lab_pin.sym} 2260 0 0 1 {name=l120 lab=tp}
-T {MPSW W/L 64/1 nf 8} 2110 50 0 0 0.25 0.25 {}
+T {MPSW W/L 64/1 nf 4} 2110 50 0 0 0.25 0.25 {}
 T {takes the PMOS tail above vsw} 2110 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 260 0 0 {name=MNSWD L=2 W=5 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 260 0 0 {name=MNSWD L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -317,9 +317,9 @@ C {lab_pin.sym} 2220 260 0 0 {name=l121 lab=swp}
 C {lab_pin.sym} 2260 230 0 1 {name=l122 lab=swp}
 C {lab_pin.sym} 2260 290 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2260 260 0 1 {name=l124 lab=vss}
-T {MNSWD W/L 5/2 nf 2} 2110 310 0 0 0.25 0.25 {}
+T {MNSWD W/L 5/2 nf 1} 2110 310 0 0 0.25 0.25 {}
 T {switched PMOS tail current} 2110 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 520 0 0 {name=MNSWM L=2 W=5 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 520 0 0 {name=MNSWM L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -327,9 +327,9 @@ C {lab_pin.sym} 2220 520 0 0 {name=l125 lab=swp}
 C {lab_pin.sym} 2260 490 0 1 {name=l126 lab=tn}
 C {lab_pin.sym} 2260 550 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2260 520 0 1 {name=l128 lab=vss}
-T {MNSWM W/L 5/2 nf 2} 2110 570 0 0 0.25 0.25 {}
+T {MNSWM W/L 5/2 nf 1} 2110 570 0 0 0.25 0.25 {}
 T {adds it to the NMOS tail} 2110 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 780 0 0 {name=MNSWT L=2 W=5 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 780 0 0 {name=MNSWT L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -337,9 +337,9 @@ C {lab_pin.sym} 2220 780 0 0 {name=l129 lab=swp}
 C {lab_pin.sym} 2260 750 0 1 {name=l130 lab=pbt}
 C {lab_pin.sym} 2260 810 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 2260 780 0 1 {name=l132 lab=vss}
-T {MNSWT W/L 5/2 nf 2} 2110 830 0 0 0.25 0.25 {}
+T {MNSWT W/L 5/2 nf 1} 2110 830 0 0 0.25 0.25 {}
 T {copy for the summing sources} 2110 852 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1040 0 0 {name=MPSBD L=2 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1040 0 0 {name=MPSBD L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -347,9 +347,9 @@ C {lab_pin.sym} 2220 1040 0 0 {name=l133 lab=pbt}
 C {lab_pin.sym} 2260 1010 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 2260 1070 0 1 {name=l135 lab=pbt}
 C {lab_pin.sym} 2260 1040 0 1 {name=l136 lab=vdd}
-T {MPSBD W/L 20/2 nf 4} 2110 1090 0 0 0.25 0.25 {}
+T {MPSBD W/L 20/2 nf 2} 2110 1090 0 0 0.25 0.25 {}
 T {diode of that copy} 2110 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1300 0 0 {name=MPSB1 L=2 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1300 0 0 {name=MPSB1 L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -357,9 +357,9 @@ C {lab_pin.sym} 2220 1300 0 0 {name=l137 lab=pbt}
 C {lab_pin.sym} 2260 1270 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 2260 1330 0 1 {name=l139 lab=fp1}
 C {lab_pin.sym} 2260 1300 0 1 {name=l140 lab=vdd}
-T {MPSB1 W/L 10/2 nf 2} 2110 1350 0 0 0.25 0.25 {}
+T {MPSB1 W/L 10/2 nf 1} 2110 1350 0 0 0.25 0.25 {}
 T {half of it into fp1} 2110 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1560 0 0 {name=MPSB2 L=2 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1560 0 0 {name=MPSB2 L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 2220 1560 0 0 {name=l141 lab=pbt}
 C {lab_pin.sym} 2260 1530 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 2260 1590 0 1 {name=l143 lab=cc}
 C {lab_pin.sym} 2260 1560 0 1 {name=l144 lab=vdd}
-T {MPSB2 W/L 10/2 nf 2} 2110 1610 0 0 0.25 0.25 {}
+T {MPSB2 W/L 10/2 nf 1} 2110 1610 0 0 0.25 0.25 {}
 T {half of it into fp2} 2110 1632 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1820 0 0 {name=MPKA L=2 W=1.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,7 +399,7 @@ C {lab_pin.sym} 2260 2370 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2260 2340 0 1 {name=l156 lab=vss}
 T {MNKA W/L 0.42/2 nf 1} 2110 2390 0 0 0.25 0.25 {}
 T {1 uA keeps the switch mirror biased} 2110 2412 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 2600 0 0 {name=MPSWD L=2 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 2600 0 0 {name=MPSWD L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -407,9 +407,9 @@ C {lab_pin.sym} 2220 2600 0 0 {name=l157 lab=swn}
 C {lab_pin.sym} 2260 2570 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 2260 2630 0 1 {name=l159 lab=swn}
 C {lab_pin.sym} 2260 2600 0 1 {name=l160 lab=vdd}
-T {MPSWD W/L 20/2 nf 4} 2110 2650 0 0 0.25 0.25 {}
+T {MPSWD W/L 20/2 nf 2} 2110 2650 0 0 0.25 0.25 {}
 T {switched NMOS tail current} 2110 2672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 2860 0 0 {name=MPSWM L=2 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 2860 0 0 {name=MPSWM L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -417,9 +417,9 @@ C {lab_pin.sym} 2220 2860 0 0 {name=l161 lab=swn}
 C {lab_pin.sym} 2260 2830 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 2260 2890 0 1 {name=l163 lab=tp}
 C {lab_pin.sym} 2260 2860 0 1 {name=l164 lab=vdd}
-T {MPSWM W/L 20/2 nf 4} 2110 2910 0 0 0.25 0.25 {}
+T {MPSWM W/L 20/2 nf 2} 2110 2910 0 0 0.25 0.25 {}
 T {adds it to the PMOS tail} 2110 2932 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 3120 0 0 {name=MPSWT L=2 W=20 nf=4 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 3120 0 0 {name=MPSWT L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -427,9 +427,9 @@ C {lab_pin.sym} 2220 3120 0 0 {name=l165 lab=swn}
 C {lab_pin.sym} 2260 3090 0 1 {name=l166 lab=vdd}
 C {lab_pin.sym} 2260 3150 0 1 {name=l167 lab=nbt}
 C {lab_pin.sym} 2260 3120 0 1 {name=l168 lab=vdd}
-T {MPSWT W/L 20/2 nf 4} 2110 3170 0 0 0.25 0.25 {}
+T {MPSWT W/L 20/2 nf 2} 2110 3170 0 0 0.25 0.25 {}
 T {copy for the summing sources} 2110 3192 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 3380 0 0 {name=MNSBD L=2 W=5 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 3380 0 0 {name=MNSBD L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 2220 3380 0 0 {name=l169 lab=nbt}
 C {lab_pin.sym} 2260 3350 0 1 {name=l170 lab=nbt}
 C {lab_pin.sym} 2260 3410 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2260 3380 0 1 {name=l172 lab=vss}
-T {MNSBD W/L 5/2 nf 2} 2110 3430 0 0 0.25 0.25 {}
+T {MNSBD W/L 5/2 nf 1} 2110 3430 0 0 0.25 0.25 {}
 T {diode of that copy} 2110 3452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 3640 0 0 {name=MNSB1 L=2 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -532,7 +532,7 @@ C {lab_pin.sym} 2820 810 0 1 {name=l209 lab=gp}
 C {lab_pin.sym} 2820 780 0 1 {name=l210 lab=vdd}
 T {MPC2 W/L 80/0.5 nf 4} 2670 830 0 0 0.25 0.25 {}
 T {summing cascode, 100 uA} 2670 852 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1040 0 0 {name=MNC1 L=0.5 W=32 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1040 0 0 {name=MNC1 L=0.5 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -540,9 +540,9 @@ C {lab_pin.sym} 2780 1040 0 0 {name=l211 lab=vcasn}
 C {lab_pin.sym} 2820 1010 0 1 {name=l212 lab=ml}
 C {lab_pin.sym} 2820 1070 0 1 {name=l213 lab=fn1}
 C {lab_pin.sym} 2820 1040 0 1 {name=l214 lab=vss}
-T {MNC1 W/L 32/0.5 nf 2} 2670 1090 0 0 0.25 0.25 {}
+T {MNC1 W/L 32/0.5 nf 4} 2670 1090 0 0 0.25 0.25 {}
 T {summing cascode, 100 uA} 2670 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1300 0 0 {name=MNC2 L=0.5 W=32 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1300 0 0 {name=MNC2 L=0.5 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -550,9 +550,9 @@ C {lab_pin.sym} 2780 1300 0 0 {name=l215 lab=vcasn}
 C {lab_pin.sym} 2820 1270 0 1 {name=l216 lab=gn}
 C {lab_pin.sym} 2820 1330 0 1 {name=l217 lab=fn2}
 C {lab_pin.sym} 2820 1300 0 1 {name=l218 lab=vss}
-T {MNC2 W/L 32/0.5 nf 2} 2670 1350 0 0 0.25 0.25 {}
+T {MNC2 W/L 32/0.5 nf 4} 2670 1350 0 0 0.25 0.25 {}
 T {summing cascode, 100 uA} 2670 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1560 0 0 {name=MNS1 L=1 W=24 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1560 0 0 {name=MNS1 L=1 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -560,9 +560,9 @@ C {lab_pin.sym} 2780 1560 0 0 {name=l219 lab=ml}
 C {lab_pin.sym} 2820 1530 0 1 {name=l220 lab=fn1}
 C {lab_pin.sym} 2820 1590 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 2820 1560 0 1 {name=l222 lab=vss}
-T {MNS1 W/L 24/1 nf 2} 2670 1610 0 0 0.25 0.25 {}
+T {MNS1 W/L 24/1 nf 4} 2670 1610 0 0 0.25 0.25 {}
 T {mirror, L = 1 keeps its pole high} 2670 1632 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1820 0 0 {name=MNS2 L=1 W=24 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1820 0 0 {name=MNS2 L=1 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -570,10 +570,10 @@ C {lab_pin.sym} 2780 1820 0 0 {name=l223 lab=ml}
 C {lab_pin.sym} 2820 1790 0 1 {name=l224 lab=fn2}
 C {lab_pin.sym} 2820 1850 0 1 {name=l225 lab=vss}
 C {lab_pin.sym} 2820 1820 0 1 {name=l226 lab=vss}
-T {MNS2 W/L 24/1 nf 2} 2670 1870 0 0 0.25 0.25 {}
+T {MNS2 W/L 24/1 nf 4} 2670 1870 0 0 0.25 0.25 {}
 T {matched to MNS1} 2670 1892 0 0 0.2 0.2 {}
 T {Floating class-AB control} 3300 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 0 0 0 {name=MPF2 L=1 W=48 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 0 0 0 {name=MPF2 L=1 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -581,9 +581,9 @@ C {lab_pin.sym} 3340 0 0 0 {name=l227 lab=vbpa}
 C {lab_pin.sym} 3380 -30 0 1 {name=l228 lab=gpl}
 C {lab_pin.sym} 3380 30 0 1 {name=l229 lab=ml}
 C {lab_pin.sym} 3380 0 0 1 {name=l230 lab=gpl}
-T {MPF2 W/L 48/1 nf 2} 3230 50 0 0 0.25 0.25 {}
+T {MPF2 W/L 48/1 nf 4} 3230 50 0 0 0.25 0.25 {}
 T {left-branch copy of MPF} 3230 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 260 0 0 {name=MNF2 L=1 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 260 0 0 {name=MNF2 L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -591,9 +591,9 @@ C {lab_pin.sym} 3340 260 0 0 {name=l231 lab=vbna}
 C {lab_pin.sym} 3380 230 0 1 {name=l232 lab=gpl}
 C {lab_pin.sym} 3380 290 0 1 {name=l233 lab=ml}
 C {lab_pin.sym} 3380 260 0 1 {name=l234 lab=ml}
-T {MNF2 W/L 16/1 nf 1} 3230 310 0 0 0.25 0.25 {}
+T {MNF2 W/L 16/1 nf 2} 3230 310 0 0 0.25 0.25 {}
 T {left-branch copy of MNF, isolated p-well} 3230 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 520 0 0 {name=MPF L=1 W=48 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 520 0 0 {name=MPF L=1 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -601,9 +601,9 @@ C {lab_pin.sym} 3340 520 0 0 {name=l235 lab=vbpa}
 C {lab_pin.sym} 3380 490 0 1 {name=l236 lab=gp}
 C {lab_pin.sym} 3380 550 0 1 {name=l237 lab=gn}
 C {lab_pin.sym} 3380 520 0 1 {name=l238 lab=gp}
-T {MPF W/L 48/1 nf 2} 3230 570 0 0 0.25 0.25 {}
-T {floating class-AB PMOS, 5:1 of MPR2} 3230 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 780 0 0 {name=MNF L=1 W=16 nf=1 mult=1
+T {MPF W/L 48/1 nf 4} 3230 570 0 0 0.25 0.25 {}
+T {floating class-AB PMOS, 4:1 of MPR2} 3230 592 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 780 0 0 {name=MNF L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -611,7 +611,7 @@ C {lab_pin.sym} 3340 780 0 0 {name=l239 lab=vbna}
 C {lab_pin.sym} 3380 750 0 1 {name=l240 lab=gp}
 C {lab_pin.sym} 3380 810 0 1 {name=l241 lab=gn}
 C {lab_pin.sym} 3380 780 0 1 {name=l242 lab=gn}
-T {MNF W/L 16/1 nf 1} 3230 830 0 0 0.25 0.25 {}
+T {MNF W/L 16/1 nf 2} 3230 830 0 0 0.25 0.25 {}
 T {floating class-AB NMOS, isolated p-well} 3230 852 0 0 0.2 0.2 {}
 T {X stage and compensation} 3860 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 0 0 0 {name=MPX L=1 W=480 nf=24 mult=1
@@ -644,7 +644,7 @@ C {lab_pin.sym} 3940 550 0 1 {name=l257 lab=nx}
 C {lab_pin.sym} 3940 520 0 1 {name=l258 lab=vss}
 T {MNXC W/L 160/0.75 nf 8} 3790 570 0 0 0.25 0.25 {}
 T {X cascode} 3790 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3920 780 0 0 {name=MNX L=1 W=200 nf=10 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3920 780 0 0 {name=MNX L=1 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -652,7 +652,7 @@ C {lab_pin.sym} 3900 780 0 0 {name=l259 lab=gn}
 C {lab_pin.sym} 3940 750 0 1 {name=l260 lab=nx}
 C {lab_pin.sym} 3940 810 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 3940 780 0 1 {name=l262 lab=vss}
-T {MNX W/L 200/1 nf 10} 3790 830 0 0 0.25 0.25 {}
+T {MNX W/L 200/1 nf 20} 3790 830 0 0 0.25 0.25 {}
 T {X main, long L for copy accuracy} 3790 852 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1040 0 0 {name=CCP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 1010 0 1 {name=l263 lab=x}
@@ -695,7 +695,7 @@ C {lab_pin.sym} 4500 550 0 1 {name=l277 lab=nz}
 C {lab_pin.sym} 4500 520 0 1 {name=l278 lab=vss}
 T {MNZC W/L 160/0.75 nf 8} 4350 570 0 0 0.25 0.25 {}
 T {identical to MNXC} 4350 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 780 0 0 {name=MNZ L=1 W=200 nf=10 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4480 780 0 0 {name=MNZ L=1 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -703,7 +703,7 @@ C {lab_pin.sym} 4460 780 0 0 {name=l279 lab=gn}
 C {lab_pin.sym} 4500 750 0 1 {name=l280 lab=nz}
 C {lab_pin.sym} 4500 810 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 4500 780 0 1 {name=l282 lab=vss}
-T {MNZ W/L 200/1 nf 10} 4350 830 0 0 0.25 0.25 {}
+T {MNZ W/L 200/1 nf 20} 4350 830 0 0 0.25 0.25 {}
 T {identical to MNX} 4350 852 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p900 lab=y}
 C {opin.sym} -700 40 0 0 {name=p901 lab=x}

@@ -282,10 +282,10 @@ C {lab_pin.sym} 2560 160 0 0 {name=l120 lab=gb_b}
 C {lab_pin.sym} 2600 190 0 1 {name=l121 lab=vcm}
 C {lab_pin.sym} 2600 160 0 1 {name=l122 lab=vss}
 T {Gain-1 capacitor, CG's side (W = L) is the
-value to retune: 15.5 um (490 fF) sets
-R_Z C_Z equal to R_X C_X at gain 1 on the
-extracted array, for the conveyor of this
-cut (Vz/Vx flat within 0.25 dB to 40 MHz).
+value to retune: 22.2 um (about 1 pF), with
+CG2, sets R_Z C_Z to R_X C_X at gain 1 on the
+extracted core: 22.4 MHz at ss_hot against a
+ratio of 0.81 at ff_cold (bench ac).
 The layout script draws the same side. MG 14/0.5, two
 fingers on one drain: 0.5 kohm at tt,
 0.9 kohm at ss_hot, and about 7 fF on z
@@ -321,6 +321,7 @@ C {lab_pin.sym} 3160 160 0 0 {name=l132 lab=gcd_b}
 C {lab_pin.sym} 3200 190 0 1 {name=l133 lab=vcm}
 C {lab_pin.sym} 3200 160 0 1 {name=l134 lab=vss}
 T {Capacitor at z for gains 1 and 2, switched
-by gcd_b. It matches R_Z C_Z to R_X C_X at
-gain 2; CG adds the rest at gain 1. Retune
+by gcd_b. At 12.5 um it holds Y to Z at gain 2
+within 0.84 dB up to 20 MHz (bench yz); CG
+adds the rest at gain 1. Retune
 with the layout script's cap2_side. MG2 as MG.} 3100 -330 0 0 0.25 0.25 {}

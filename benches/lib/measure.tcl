@@ -254,6 +254,21 @@ proc measure::flatness {freqs magnitudes stop} {
     return $worst
 }
 
+# Fail unless two currents that flow in series agree within a fraction of the larger
+proc measure::series_current {first a second b fraction} {
+    foreach name [list $first $second] value [list $a $b] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "$name carries $value A, not a positive current"
+        }
+    }
+    set larger [expr {max($a, $b)}]
+    if {abs($a - $b) > $fraction * $larger} {
+        error "$first carries [format %.4g [expr {1e6 * $a}]] uA and $second\
+            [format %.4g [expr {1e6 * $b}]] uA in series"
+    }
+    return [expr {1e6 * $larger}]
+}
+
 # Complex arithmetic on {re im} pairs
 proc measure::cmul {a b} {
     lassign $a ar ai
