@@ -38,7 +38,7 @@ The figures below come from `signoff sim signoff/gamux.toml BENCH --corner C` ru
 
 Start-up reads 0 us because every output is within 2% of its final value before the supply reaches 90% of its end value, where the bench starts its clock.
 
-Both drawn cells are clean in KLayout's and Magic's DRC decks and match their schematics in LVS (`signoff run signoff/gamux_core.toml`). The conveyor is 136.5 x 134.4 um. Block targets of the design that are still missed (the X loop's 120 MHz crossover, the Z range within 0.3 V of the rails at 120 uA, the Z pole at 60 MHz, Y to Z at gain 4 within 1 dB at ss_cold) and the one crossing corner where both loops fall under 60 degrees (ss at -40 C with resistors and capacitors low, 57.9 and 58.4 degrees) are listed in `signoff/pending` and described in `doc/design_notes.rst`.
+Both drawn cells are clean in KLayout's and Magic's DRC decks and match their schematics in LVS (`signoff run signoff/gamux_core.toml`). The conveyor is 136.5 x 134.4 um. Block targets of the design that are still missed (the X loop's 120 MHz crossover, the Z range within 0.3 V of the rails at 120 uA, the X-to-Z copy within 0.3% at 120 uA over every gain's full scale, the Z pole at 60 MHz, Y to Z at gain 4 within 1 dB at ss_cold) and the one crossing corner where both loops fall under 60 degrees (ss at -40 C with resistors and capacitors low, 57.9 and 58.4 degrees) are listed in `signoff/pending` and described in `doc/design_notes.rst`.
 
 The model, the control logic with its flow and the datasheet are not built yet; their rows are open too. The review's block figures (current copy, switch chord resistances, X-pin capacitance, device headroom, Y to Z response, mux on-resistance, vcm current) are printed by `make check` as a table in `build/block_table.md`.
 
