@@ -507,6 +507,89 @@ test settle-final-short {values that do not match the times fail} -body {
     measure::settle_final {0 1 2} {1 1} 0.02 0 1 0.05
 } -returnCodes error -match glob -result {3 times but 2 values}
 
+# Channel change settling
+# The record rises from 0.45 to 2.85 V at 100 ns with one time constant and falls back at
+# 500 ns with another, sampled every 0.1 ns to 900 ns.
+proc change_record {up down {high 2.85} {start 0} {end 900e-9}} {
+    set low 0.45
+    set times {}
+    set values {}
+    set count [expr {round(($end - $start) / 0.1e-9)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$start + $k * 0.1e-9}]
+        if {$t < 100e-9} {
+            set v $low
+        } elseif {$t < 500e-9} {
+            set v [expr {$high + ($low - $high) * exp(-($t - 100e-9) / $up)}]
+        } else {
+            set v [expr {$low + ($high - $low) * exp(-($t - 500e-9) / $down)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test change-exponential {a rise of 10 ns time constant settles to 0.1% of its step after ln(1000) = 6.91 of them} -body {
+    lassign [change_record 10e-9 10e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -match near -result {69.078e-9 0.05e-9}
+
+test change-fall {a fall of 20 ns time constant settles after 138.2 ns} -body {
+    lassign [change_record 10e-9 20e-9] times values
+    measure::change_settling $times $values 500e-9 900e-9 1e-3 0.45
+} -match near -result {138.155e-9 0.05e-9}
+
+test change-fraction {a 1% band takes ln(100) time constants} -body {
+    lassign [change_record 10e-9 10e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-2 2.85
+} -match near -result {46.052e-9 0.05e-9}
+
+test change-swapped-edge {the fall read against the rising level fails} -body {
+    lassign [change_record 10e-9 20e-9] times values
+    measure::change_settling $times $values 500e-9 900e-9 1e-3 2.85
+} -returnCodes error -match glob -result {*2.85*}
+
+test change-stuck {a channel that never switches fails} -body {
+    lassign [change_record 10e-9 10e-9 0.45] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {settles at 0.45, more than 5.0% of the 2.4 step*}
+
+test change-wrong-level {a rise that ends 8% of its step short fails} -body {
+    lassign [change_record 10e-9 10e-9 2.65] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {settles at 2.65,*}
+
+test change-near-level {a rise that ends 2.5% short settles to its own level} -body {
+    lassign [change_record 10e-9 10e-9 2.79] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -match near -result {69.078e-9 0.05e-9}
+
+test change-still-moving {a rise of 100 ns time constant still moves at the stop and fails} -body {
+    lassign [change_record 100e-9 10e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {never settles*}
+
+test change-short-end {a record that ends before the stop fails} -body {
+    lassign [change_record 10e-9 10e-9 2.85 0 480e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {the record runs from 0 to 4.8e-07 s, short of 7e-08 to 5e-07 s}
+
+test change-short-start {a record that starts inside the window before the edge fails} -body {
+    lassign [change_record 10e-9 10e-9 2.85 80e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {the record runs from 8e-08 to 9e-07 s,*}
+
+test change-garbled {a garbled sample fails} -body {
+    lassign [change_record 10e-9 10e-9] times values
+    lset values 3000 abc
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -result {'abc' is not a number}
+
+test change-lengths {values that do not match the times fail} -body {
+    measure::change_settling {0 1e-9 2e-9} {1 1} 1e-9 2e-9 1e-3 2.0
+} -returnCodes error -result {3 times but 2 values}
+
 # Series branch from an admittance
 proc branch_admittance {resistance capacitance frequency} {
     set reactance [expr {-1.0 / (2.0 * acos(-1) * $frequency * $capacitance)}]

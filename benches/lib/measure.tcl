@@ -907,3 +907,61 @@ proc measure::harmonic_levels {times values frequency start periods count {sampl
     }
     return $levels
 }
+
+# Mean of y over a short window of a long record
+# Only the samples about the window are handed to measure::mean, which interpolates each one.
+proc measure::window_mean {xs ys start stop} {
+    set first [expr {max([measure::index_at $xs $start] - 1, 0)}]
+    set last [measure::index_at $xs $stop]
+    return [measure::mean [lrange $xs $first $last] [lrange $ys $first $last] $start $stop]
+}
+
+# Settling time of a channel change to a fraction of its step
+# The level before the change is the mean over the window ahead of the edge, and the settled
+# value the mean over the window ahead of the stop. A change that settles further than a band
+# (a fraction of the expected step) from the expected level fails, so that a channel that
+# never switches cannot read as settled. Returns the time from the edge in seconds.
+proc measure::change_settling {times values edge stop fraction expected {window 30e-9} {band 0.05}} {
+    if {[llength $values] != [llength $times]} {
+        error "[llength $times] times but [llength $values] values"
+    }
+    foreach value [concat $values [list $edge $stop $fraction $expected $window $band]] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+    }
+    measure::rising $times
+    if {!($fraction > 0) || !($window > 0) || !($band > 0)} {
+        error "fraction $fraction, window $window and band $band must be positive"
+    }
+    if {$stop - $window < $edge} {
+        error "the window of $window s does not fit between the edge at $edge and the stop at $stop"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$first > $edge - $window || $last < $stop} {
+        error "the record runs from [format %.4g $first] to [format %.4g $last] s, short of\
+            [format %.4g [expr {$edge - $window}]] to [format %.4g $stop] s"
+    }
+
+    # Take the levels before and after the change
+    set before [measure::window_mean $times $values [expr {$edge - $window}] $edge]
+    set settled [measure::window_mean $times $values [expr {$stop - $window}] $stop]
+    set step [expr {$expected - $before}]
+    if {$step == 0} {
+        error "the output already sits at the expected $expected before the edge"
+    }
+    if {abs($settled - $expected) > $band * abs($step)} {
+        error "settles at [format %.5g $settled], more than [expr {100.0 * $band}]% of the\
+            [format %.4g $step] step from the expected [format %.5g $expected]"
+    }
+
+    # Cut the record to the change and find where it last leaves the band
+    set head [measure::index_at $times $edge]
+    set tail [measure::index_at $times $stop]
+    if {[lindex $times $tail] > $stop} {
+        incr tail -1
+    }
+    set tolerance [expr {$fraction * abs($settled - $before)}]
+    return [measure::settle [lrange $times $head $tail] [lrange $values $head $tail] $settled $tolerance $edge]
+}
