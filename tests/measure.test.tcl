@@ -590,6 +590,11 @@ test change-lengths {values that do not match the times fail} -body {
     measure::change_settling {0 1e-9 2e-9} {1 1} 1e-9 2e-9 1e-3 2.0
 } -returnCodes error -result {3 times but 2 values}
 
+test change-rounded-stop {a stop that passes the last sample by rounding alone is taken as the end} -body {
+    lassign [change_record 10e-9 20e-9] times values
+    measure::change_settling $times $values 500e-9 [expr {900 * 1e-9}] 1e-3 0.45
+} -match near -result {138.155e-9 0.05e-9}
+
 # Series branch from an admittance
 proc branch_admittance {resistance capacitance frequency} {
     set reactance [expr {-1.0 / (2.0 * acos(-1) * $frequency * $capacitance)}]
@@ -978,6 +983,138 @@ test harmonic-levels-dead {a flat record has no fundamental and fails} -body {
     lassign [sampled 0 4e-6 401 {expr {1.65}}] xs ys
     measure::harmonic_levels $xs $ys 1e6 0 4 5
 } -returnCodes error -match glob -result {no fundamental*}
+
+# Window post script on one-pole responses
+# Each point is one pole, placed so that it falls 3 dB (not 3.01 dB) at a bandwidth in MHz,
+# swept from 100 kHz to 300 MHz at 200 points a decade; gains, when given, replace each
+# setting's own low-frequency gain.
+proc window_case {folder bandwidths {gains {}}} {
+    file mkdir $folder
+    set freqs [sweep 1e5 3e8 200]
+    set index 0
+    foreach gain {1 2 4} {
+        foreach level {-1 -0.5 0 0.5 1} {
+            set pole [expr {1e6 * [lindex $bandwidths $index] / sqrt(pow(10.0, 0.3) - 1.0)}]
+            set low [expr {[llength $gains] ? [lindex $gains $index] : $gain}]
+            set channel [open [file join $folder window_g${gain}_$level.txt] w]
+            foreach f $freqs {
+                set x [expr {$f / $pole}]
+                puts $channel "$f [expr {$low / (1.0 + $x * $x)}] [expr {-$low * $x / (1.0 + $x * $x)}]"
+            }
+            close $channel
+            incr index
+        }
+    }
+}
+
+proc window_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(bw_win_g\d_min_mhz|bw_win_g1_m0p9_mhz|bw_win_g2_p0p225_mhz|bw_win_g4_m0p1125_mhz|bw_window_min_mhz) = (\S+)$} $line - name value]} {
+            lappend figures $name [format %.2f $value]
+        } elseif {[string match {least bandwidth*} $line]} {
+            lappend figures $line
+        }
+    }
+    return $figures
+}
+
+test window-post-known {each point reads its pole, and the least is found last at gain 4} -body {
+    set folder [file join [temporaryDirectory] window_known]
+    window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
+    lassign [post_script window.tcl $folder] status output
+    list $status [window_figures $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {bw_win_g1_m0p9_mhz 20.00 bw_win_g1_min_mhz 20.00 bw_win_g2_p0p225_mhz 31.00 bw_win_g2_min_mhz 22.00 bw_win_g4_m0p1125_mhz 26.80 bw_win_g4_min_mhz 18.00 {least bandwidth at gain 4 with the input at vcm + 0.225 V} bw_window_min_mhz 18.00}}
+
+test window-post-first {the least found first, at gain 1 below mid-rail} -body {
+    set folder [file join [temporaryDirectory] window_first]
+    window_case $folder {14.4 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
+    lassign [post_script window.tcl $folder] status output
+    list $status [lrange [window_figures $output] end-2 end]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{least bandwidth at gain 1 with the input at vcm - 0.9 V} bw_window_min_mhz 14.40}}
+
+test window-post-clipped {a point whose low-frequency gain is half the setting's fails} -body {
+    set folder [file join [temporaryDirectory] window_clipped]
+    window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18} {1 1 1 1 1  2 2 2 2 1  4 4 4 4 4}
+    lassign [post_script window.tcl $folder] status output
+    list $status [string match {*gain 2, input at vcm + 0.45 V: low-frequency gain 1.0000 is not within 10% of 2*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test window-post-missing {a run without one of its sweeps fails} -body {
+    set folder [file join [temporaryDirectory] window_missing]
+    window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
+    file delete [file join $folder window_g2_-0.5.txt]
+    lassign [post_script window.tcl $folder] status output
+    list $status [string match {*no data file*window_g2_-0.5.txt*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+# Change post script on exponential changes
+proc change_case {folder up down {high 2.85}} {
+    file mkdir $folder
+    lassign [change_record $up $down $high] times values
+    set channel [open [file join $folder change.txt] w]
+    foreach t $times v $values {
+        puts $channel "$t 0.45 2.85 $v"
+    }
+    close $channel
+}
+
+proc change_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(change_\S+_ns) = (\S+)$} $line - name value]} {
+            lappend figures $name [format %.2f $value]
+        } elseif {[string match {slower change*} $line]} {
+            lappend figures $line
+        }
+    }
+    return $figures
+}
+
+test change-post-fall {a fall of 20 ns time constant is slower than a rise of 10 ns} -body {
+    set folder [file join [temporaryDirectory] change_fall]
+    change_case $folder 10e-9 20e-9
+    lassign [post_script change.tcl $folder] status output
+    list $status [change_figures $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {change_up_ns 69.08 change_down_ns 138.16 {slower change: the fall} change_settle_ns 138.16}}
+
+test change-post-rise {a rise of 20 ns time constant is slower than a fall of 10 ns} -body {
+    set folder [file join [temporaryDirectory] change_rise]
+    change_case $folder 20e-9 10e-9
+    lassign [post_script change.tcl $folder] status output
+    list $status [change_figures $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {change_up_ns 138.16 change_down_ns 69.08 {slower change: the rise} change_settle_ns 138.16}}
+
+test change-post-stuck {a channel that never switches fails instead of reading 0} -body {
+    set folder [file join [temporaryDirectory] change_stuck]
+    change_case $folder 10e-9 10e-9 0.45
+    lassign [post_script change.tcl $folder] status output
+    list $status [string match {*settles at 0.45,*} $output] [string match {*change_up_ns*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
+test change-post-garbled {a record with a garbled row fails} -body {
+    set folder [file join [temporaryDirectory] change_garbled]
+    file mkdir $folder
+    file copy -force [file join $cases change_garbled.txt] [file join $folder change.txt]
+    lassign [post_script change.tcl $folder] status output
+    list $status [string match {*change.txt line 4:*not a number*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
 
 # Fail on any failed or skipped test
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]

@@ -937,12 +937,16 @@ proc measure::change_settling {times values edge stop fraction expected {window 
     if {$stop - $window < $edge} {
         error "the window of $window s does not fit between the edge at $edge and the stop at $stop"
     }
+
+    # Allow for rounding in the times, which a simulator prints to a few digits
     set first [lindex $times 0]
     set last [lindex $times end]
-    if {$first > $edge - $window || $last < $stop} {
+    set slack [expr {1e-9 * ($last - $first)}]
+    if {$first > $edge - $window + $slack || $last < $stop - $slack} {
         error "the record runs from [format %.4g $first] to [format %.4g $last] s, short of\
             [format %.4g [expr {$edge - $window}]] to [format %.4g $stop] s"
     }
+    set stop [expr {min($stop, $last)}]
 
     # Take the levels before and after the change
     set before [measure::window_mean $times $values [expr {$edge - $window}] $edge]
