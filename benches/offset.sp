@@ -1,4 +1,4 @@
-* GAMUX offset: input offset at gain 4 and gain-2 slope of one sample
+* GAMUX offset: input offset, stage offsets and slopes of one sample
 .include spice/gamux_channel.spice
 .include benches/lib/harness.sp
 
@@ -15,7 +15,7 @@ vgain1 d_gain1 0 {gain1*vdd}
 xbench s0 s1 s2 s3 d_sel0 d_sel1 d_gain0 d_gain1 out vdd 0 gamux_harness
 
 .control
-save vdd out xbench.in0 xbench.vcm
+save vdd out xbench.in0 xbench.vcm xbench.xdut.ym xbench.xdut.x xbench.xdut.zg
 set wr_singlescale
 
 * Gain 4 with the input at mid-rail
@@ -46,6 +46,23 @@ if $same = 0
   echo "Error: the gain-2 sweep made no plot"
   quit 1
 end
-wrdata offset_g2.txt v(xbench.in0) v(out) v(xbench.vcm)
+wrdata offset_g2.txt v(xbench.in0) v(out) v(xbench.vcm) v(xbench.xdut.ym) v(xbench.xdut.x) v(xbench.xdut.zg)
+
+* Gain 1 from 0.2 to 0.8 V above mid-rail, clear of both conveyors' pair handover
+alterparam gain0=0
+alterparam gain1=0
+reset
+op
+let low = v(vdd) / 2 + 0.2
+let high = v(vdd) / 2 + 0.8
+let span = high - low
+set previous = $curplot
+dc vsource0 $&low $&high $&span
+strcmp same $curplot $previous
+if $same = 0
+  echo "Error: the gain-1 sweep made no plot"
+  quit 1
+end
+wrdata offset_g1.txt v(xbench.in0) v(out) v(xbench.vcm)
 .endc
 .end

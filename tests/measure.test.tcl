@@ -1116,6 +1116,83 @@ test change-post-garbled {a record with a garbled row fails} -body {
     file delete -force $folder
 } -result {1 1}
 
+# Stage offsets across the gain-2 window
+# Follower offsets of 5 and 8 mV, copy offsets of -10 and -6 mV and buffer offsets of 3 and
+# -1 mV, with ym 0.6 V apart and vcm 0.4 mV above mid-rail.
+set stage_low [dict create ym 1.349 x 1.354 zg 1.0476 out 1.0506 vcm 1.6504]
+set stage_high [dict create ym 1.949 x 1.957 zg 2.2576 out 2.2566 vcm 1.6504]
+
+proc rounded {pairs} {
+    set result {}
+    foreach {name value} $pairs {
+        lappend result $name [format %.4f $value]
+    }
+    return $result
+}
+
+test stage-offsets-known {each stage's offset at each end, and a share of 0.3/0.6 - 0.4/1.21 %} -body {
+    rounded [measure::stage_offsets $stage_low $stage_high 2]
+} -result {vos_gain_low_mv 5.0000 vos_gain_high_mv 8.0000 vos_copy_low_mv -10.0000 vos_copy_high_mv -6.0000 vos_buffer_low_mv 3.0000 vos_buffer_high_mv -1.0000 handover_share_pct 0.1694}
+
+test stage-offsets-swapped {the ends swapped make ym fall, which fails} -body {
+    measure::stage_offsets $stage_high $stage_low 2
+} -returnCodes error -match glob -result {ym and zg must rise*}
+
+test stage-offsets-gain {the copy is judged against the gain given, so gain 4 moves it by 2 (x - vcm)} -body {
+    lrange [rounded [measure::stage_offsets $stage_low $stage_high 4]] 4 7
+} -result {vos_copy_low_mv 582.8000 vos_copy_high_mv -619.2000}
+
+test stage-offsets-missing {a level without zg fails} -body {
+    measure::stage_offsets [dict remove $stage_low zg] $stage_high 2
+} -returnCodes error -result {no zg at the low level}
+
+test stage-offsets-garbled {a node voltage that is no number fails} -body {
+    measure::stage_offsets $stage_low [dict replace $stage_high x nan] 2
+} -returnCodes error -result {x at the high level is not a number: nan}
+
+# Offset post script on the same stage offsets
+proc offset_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line - name value]} {
+            lappend figures $name [format %.4f $value]
+        }
+    }
+    return $figures
+}
+
+test offset-post-known {the post script prints the offsets, both slopes and the stage offsets} -body {
+    lassign [post_script offset.tcl [file join $cases offset]] status output
+    list $status [offset_figures $output]
+} -result {0 {vos_in_mv 20.4000 gain_error_g2_signed_pct 0.5000 gain_error_g2_pct 0.5000 vos_gain_low_mv 5.0000 vos_gain_high_mv 8.0000 vos_copy_low_mv -10.0000 vos_copy_high_mv -6.0000 vos_buffer_low_mv 3.0000 vos_buffer_high_mv -1.0000 handover_share_pct 0.1694 gain_factor_g1_pct -0.5000}}
+
+test offset-post-missing {a run without its gain-1 sweep fails} -body {
+    set folder [file join [temporaryDirectory] offset_missing]
+    file mkdir $folder
+    foreach gain {2 4} {
+        file copy -force [file join $cases offset offset_g$gain.txt] $folder
+    }
+    lassign [post_script offset.tcl $folder] status output
+    list $status [string match {*no data file*offset_g1.txt*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test offset-post-no-probes {a gain-2 sweep without the stage nodes fails} -body {
+    set folder [file join [temporaryDirectory] offset_no_probes]
+    file mkdir $folder
+    foreach gain {1 4} {
+        file copy -force [file join $cases offset offset_g$gain.txt] $folder
+    }
+    set channel [open [file join $folder offset_g2.txt] w]
+    puts $channel "1.35 1.35 1.0506 1.6504\n1.95 1.95 2.2566 1.6504"
+    close $channel
+    lassign [post_script offset.tcl $folder] status output
+    list $status [string match {*4 columns, expected 7*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
 # Fail on any failed or skipped test
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests

@@ -969,3 +969,39 @@ proc measure::change_settling {times values edge stop fraction expected {window 
     set tolerance [expr {$fraction * abs($settled - $before)}]
     return [measure::settle [lrange $times $head $tail] [lrange $values $head $tail] $settled $tolerance $edge]
 }
+
+# Offset of each stage at two input levels of a gain, and their handover share
+# Low and high are dicts of the node voltages ym, x, zg, out and vcm. The gain stage's follower
+# offset is x - ym, the copy's zg - (vcm + gain (x - vcm)) and the buffer's out - zg. The
+# handover share is the part of the slope error that the change of the follower and buffer
+# offsets across the two levels makes, in percent. Returns name value pairs in mV and percent.
+proc measure::stage_offsets {low high gain} {
+    foreach side {low high} {
+        foreach node {ym x zg out vcm} {
+            if {![dict exists [set $side] $node]} {
+                error "no $node at the $side level"
+            }
+            set value [dict get [set $side] $node]
+            if {![string is double -strict $value] || $value != $value} {
+                error "$node at the $side level is not a number: $value"
+            }
+            set ${node}_$side $value
+        }
+        set follower_$side [expr {[set x_$side] - [set ym_$side]}]
+        set copy_$side [expr {[set zg_$side] - ([set vcm_$side] + $gain * ([set x_$side] - [set vcm_$side]))}]
+        set buffer_$side [expr {[set out_$side] - [set zg_$side]}]
+    }
+    if {!($ym_high > $ym_low) || !($zg_high > $zg_low)} {
+        error "ym and zg must rise from the low to the high level, ym $ym_low to $ym_high V, zg $zg_low to $zg_high V"
+    }
+    set share [expr {100.0 * (($follower_high - $follower_low) / ($ym_high - $ym_low) +
+        ($buffer_high - $buffer_low) / ($zg_high - $zg_low))}]
+    return [list \
+        vos_gain_low_mv [expr {1e3 * $follower_low}] \
+        vos_gain_high_mv [expr {1e3 * $follower_high}] \
+        vos_copy_low_mv [expr {1e3 * $copy_low}] \
+        vos_copy_high_mv [expr {1e3 * $copy_high}] \
+        vos_buffer_low_mv [expr {1e3 * $buffer_low}] \
+        vos_buffer_high_mv [expr {1e3 * $buffer_high}] \
+        handover_share_pct $share]
+}
