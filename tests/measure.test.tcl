@@ -838,6 +838,22 @@ proc post_script {name folder} {
     return [list $status $output]
 }
 
+# Run a post script that must fail, and match its message
+proc post_failure {name folder pattern} {
+    lassign [post_script $name $folder] status output
+    return [list $status [string match $pattern $output]]
+}
+
+# Copy some files of a case into a fresh folder of its own
+proc partial_case {name source files} {
+    set folder [file join [temporaryDirectory] $name]
+    file mkdir $folder
+    foreach file $files {
+        file copy -force [file join $source $file] $folder
+    }
+    return $folder
+}
+
 test psrr-post-known {the post script reads each gain, picks the worst in the middle and at the end} -body {
     lassign [post_script psrr.tcl [file join $cases psrr]] status output
     set figures {}
@@ -850,13 +866,8 @@ test psrr-post-known {the post script reads each gain, picks the worst in the mi
 } -result {0 {psrr_100k_g1_db 60.00 psrr_100k_g2_db 53.98 psrr_100k_g4_db 72.04 psrr_100k_min_db 53.98 psrr_1m_g1_db 40.00 psrr_1m_g2_db 46.02 psrr_1m_g4_db 38.06 psrr_1m_min_db 38.06}}
 
 test psrr-post-missing {a run without its gain-4 sweep fails} -body {
-    set folder [file join [temporaryDirectory] psrr_missing]
-    file mkdir $folder
-    foreach gain {1 2} {
-        file copy -force [file join $cases psrr psrr_g$gain.txt] $folder
-    }
-    lassign [post_script psrr.tcl $folder] status output
-    list $status [string match {*no data file*psrr_g4.txt*} $output]
+    set folder [partial_case psrr_missing [file join $cases psrr] {psrr_g1.txt psrr_g2.txt}]
+    post_failure psrr.tcl $folder {*no data file*psrr_g4.txt*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -955,8 +966,7 @@ test range-post-known {the post script finds the same output excursion at each g
 test range-post-missing {a run without its gain-2 ramp fails} -body {
     set folder [file join [temporaryDirectory] range_missing]
     range_case $folder 2
-    lassign [post_script range.tcl $folder] status output
-    list $status [string match {*no data file*range_g2.txt*} $output]
+    post_failure range.tcl $folder {*no data file*range_g2.txt*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -1040,8 +1050,7 @@ test window-post-first {the least found first, at gain 1 below mid-rail} -body {
 test window-post-clipped {a point whose low-frequency gain is half the setting's fails} -body {
     set folder [file join [temporaryDirectory] window_clipped]
     window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18} {1 1 1 1 1  2 2 2 2 1  4 4 4 4 4}
-    lassign [post_script window.tcl $folder] status output
-    list $status [string match {*gain 2, input at vcm + 0.45 V: low-frequency gain 1.0000 is not within 10% of 2*} $output]
+    post_failure window.tcl $folder {*gain 2, input at vcm + 0.45 V: low-frequency gain 1.0000 is not within 10% of 2*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -1050,8 +1059,7 @@ test window-post-missing {a run without one of its sweeps fails} -body {
     set folder [file join [temporaryDirectory] window_missing]
     window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
     file delete [file join $folder window_g2_-0.5.txt]
-    lassign [post_script window.tcl $folder] status output
-    list $status [string match {*no data file*window_g2_-0.5.txt*} $output]
+    post_failure window.tcl $folder {*no data file*window_g2_-0.5.txt*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -1079,23 +1087,17 @@ proc change_figures {output} {
     return $figures
 }
 
-test change-post-fall {a fall of 20 ns time constant is slower than a rise of 10 ns} -body {
-    set folder [file join [temporaryDirectory] change_fall]
-    change_case $folder 10e-9 20e-9
-    lassign [post_script change.tcl $folder] status output
-    list $status [change_figures $output]
-} -cleanup {
-    file delete -force $folder
-} -result {0 {change_up_ns 69.08 change_down_ns 138.16 {slower change: the fall} change_settle_ns 138.16}}
-
-test change-post-rise {a rise of 20 ns time constant is slower than a fall of 10 ns} -body {
-    set folder [file join [temporaryDirectory] change_rise]
-    change_case $folder 20e-9 10e-9
-    lassign [post_script change.tcl $folder] status output
-    list $status [change_figures $output]
-} -cleanup {
-    file delete -force $folder
-} -result {0 {change_up_ns 138.16 change_down_ns 69.08 {slower change: the rise} change_settle_ns 138.16}}
+test change-post-worst {the slower change is picked, a fall of 20 ns time constant and then a rise} -body {
+    set result {}
+    foreach {name up down} {fall 10e-9 20e-9 rise 20e-9 10e-9} {
+        set folder [file join [temporaryDirectory] change_$name]
+        change_case $folder $up $down
+        lassign [post_script change.tcl $folder] status output
+        file delete -force $folder
+        lappend result $status [change_figures $output]
+    }
+    return $result
+} -result {0 {change_up_ns 69.08 change_down_ns 138.16 {slower change: the fall} change_settle_ns 138.16} 0 {change_up_ns 138.16 change_down_ns 69.08 {slower change: the rise} change_settle_ns 138.16}}
 
 test change-post-stuck {a channel that never switches fails instead of reading 0} -body {
     set folder [file join [temporaryDirectory] change_stuck]
@@ -1110,8 +1112,7 @@ test change-post-garbled {a record with a garbled row fails} -body {
     set folder [file join [temporaryDirectory] change_garbled]
     file mkdir $folder
     file copy -force [file join $cases change_garbled.txt] [file join $folder change.txt]
-    lassign [post_script change.tcl $folder] status output
-    list $status [string match {*change.txt line 4:*not a number*} $output]
+    post_failure change.tcl $folder {*change.txt line 4:*not a number*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -1167,28 +1168,18 @@ test offset-post-known {the post script prints the offsets, both slopes and the 
 } -result {0 {vos_in_mv 20.4000 gain_error_g2_signed_pct 0.5000 gain_error_g2_pct 0.5000 vos_gain_low_mv 5.0000 vos_gain_high_mv 8.0000 vos_copy_low_mv -10.0000 vos_copy_high_mv -6.0000 vos_buffer_low_mv 3.0000 vos_buffer_high_mv -1.0000 handover_share_pct 0.1694 gain_factor_g1_pct -0.5000}}
 
 test offset-post-missing {a run without its gain-1 sweep fails} -body {
-    set folder [file join [temporaryDirectory] offset_missing]
-    file mkdir $folder
-    foreach gain {2 4} {
-        file copy -force [file join $cases offset offset_g$gain.txt] $folder
-    }
-    lassign [post_script offset.tcl $folder] status output
-    list $status [string match {*no data file*offset_g1.txt*} $output]
+    set folder [partial_case offset_missing [file join $cases offset] {offset_g2.txt offset_g4.txt}]
+    post_failure offset.tcl $folder {*no data file*offset_g1.txt*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
 
 test offset-post-no-probes {a gain-2 sweep without the stage nodes fails} -body {
-    set folder [file join [temporaryDirectory] offset_no_probes]
-    file mkdir $folder
-    foreach gain {1 4} {
-        file copy -force [file join $cases offset offset_g$gain.txt] $folder
-    }
+    set folder [partial_case offset_no_probes [file join $cases offset] {offset_g1.txt offset_g4.txt}]
     set channel [open [file join $folder offset_g2.txt] w]
     puts $channel "1.35 1.35 1.0506 1.6504\n1.95 1.95 2.2566 1.6504"
     close $channel
-    lassign [post_script offset.tcl $folder] status output
-    list $status [string match {*4 columns, expected 7*} $output]
+    post_failure offset.tcl $folder {*4 columns, expected 7*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
