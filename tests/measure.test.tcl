@@ -507,6 +507,94 @@ test settle-final-short {values that do not match the times fail} -body {
     measure::settle_final {0 1 2} {1 1} 0.02 0 1 0.05
 } -returnCodes error -match glob -result {3 times but 2 values}
 
+# Channel change settling
+# The record rises from 0.45 to 2.85 V at 100 ns with one time constant and falls back at
+# 500 ns with another, sampled every 0.1 ns to 900 ns.
+proc change_record {up down {high 2.85} {start 0} {end 900e-9}} {
+    set low 0.45
+    set times {}
+    set values {}
+    set count [expr {round(($end - $start) / 0.1e-9)}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$start + $k * 0.1e-9}]
+        if {$t < 100e-9} {
+            set v $low
+        } elseif {$t < 500e-9} {
+            set v [expr {$high + ($low - $high) * exp(-($t - 100e-9) / $up)}]
+        } else {
+            set v [expr {$low + ($high - $low) * exp(-($t - 500e-9) / $down)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test change-exponential {a rise of 10 ns time constant settles to 0.1% of its step after ln(1000) = 6.91 of them} -body {
+    lassign [change_record 10e-9 10e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -match near -result {69.078e-9 0.05e-9}
+
+test change-fall {a fall of 20 ns time constant settles after 138.2 ns} -body {
+    lassign [change_record 10e-9 20e-9] times values
+    measure::change_settling $times $values 500e-9 900e-9 1e-3 0.45
+} -match near -result {138.155e-9 0.05e-9}
+
+test change-fraction {a 1% band takes ln(100) time constants} -body {
+    lassign [change_record 10e-9 10e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-2 2.85
+} -match near -result {46.052e-9 0.05e-9}
+
+test change-swapped-edge {the fall read against the rising level fails} -body {
+    lassign [change_record 10e-9 20e-9] times values
+    measure::change_settling $times $values 500e-9 900e-9 1e-3 2.85
+} -returnCodes error -match glob -result {*2.85*}
+
+test change-stuck {a channel that never switches fails} -body {
+    lassign [change_record 10e-9 10e-9 0.45] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {settles at 0.45, more than 5.0% of the 2.4 step*}
+
+test change-wrong-level {a rise that ends 8% of its step short fails} -body {
+    lassign [change_record 10e-9 10e-9 2.65] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {settles at 2.65,*}
+
+test change-near-level {a rise that ends 2.5% short settles to its own level} -body {
+    lassign [change_record 10e-9 10e-9 2.79] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -match near -result {69.078e-9 0.05e-9}
+
+test change-still-moving {a rise of 100 ns time constant still moves at the stop and fails} -body {
+    lassign [change_record 100e-9 10e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {never settles*}
+
+test change-short-end {a record that ends before the stop fails} -body {
+    lassign [change_record 10e-9 10e-9 2.85 0 480e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {the record runs from 0 to 4.8e-07 s, short of 7e-08 to 5e-07 s}
+
+test change-short-start {a record that starts inside the window before the edge fails} -body {
+    lassign [change_record 10e-9 10e-9 2.85 80e-9] times values
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -match glob -result {the record runs from 8e-08 to 9e-07 s,*}
+
+test change-garbled {a garbled sample fails} -body {
+    lassign [change_record 10e-9 10e-9] times values
+    lset values 3000 abc
+    measure::change_settling $times $values 100e-9 500e-9 1e-3 2.85
+} -returnCodes error -result {'abc' is not a number}
+
+test change-lengths {values that do not match the times fail} -body {
+    measure::change_settling {0 1e-9 2e-9} {1 1} 1e-9 2e-9 1e-3 2.0
+} -returnCodes error -result {3 times but 2 values}
+
+test change-rounded-stop {a stop that passes the last sample by rounding alone is taken as the end} -body {
+    lassign [change_record 10e-9 20e-9] times values
+    measure::change_settling $times $values 500e-9 [expr {900 * 1e-9}] 1e-3 0.45
+} -match near -result {138.155e-9 0.05e-9}
+
 # Series branch from an admittance
 proc branch_admittance {resistance capacitance frequency} {
     set reactance [expr {-1.0 / (2.0 * acos(-1) * $frequency * $capacitance)}]
@@ -750,6 +838,22 @@ proc post_script {name folder} {
     return [list $status $output]
 }
 
+# Run a post script that must fail, and match its message
+proc post_failure {name folder pattern} {
+    lassign [post_script $name $folder] status output
+    return [list $status [string match $pattern $output]]
+}
+
+# Copy some files of a case into a fresh folder of its own
+proc partial_case {name source files} {
+    set folder [file join [temporaryDirectory] $name]
+    file mkdir $folder
+    foreach file $files {
+        file copy -force [file join $source $file] $folder
+    }
+    return $folder
+}
+
 test psrr-post-known {the post script reads each gain, picks the worst in the middle and at the end} -body {
     lassign [post_script psrr.tcl [file join $cases psrr]] status output
     set figures {}
@@ -762,13 +866,8 @@ test psrr-post-known {the post script reads each gain, picks the worst in the mi
 } -result {0 {psrr_100k_g1_db 60.00 psrr_100k_g2_db 53.98 psrr_100k_g4_db 72.04 psrr_100k_min_db 53.98 psrr_1m_g1_db 40.00 psrr_1m_g2_db 46.02 psrr_1m_g4_db 38.06 psrr_1m_min_db 38.06}}
 
 test psrr-post-missing {a run without its gain-4 sweep fails} -body {
-    set folder [file join [temporaryDirectory] psrr_missing]
-    file mkdir $folder
-    foreach gain {1 2} {
-        file copy -force [file join $cases psrr psrr_g$gain.txt] $folder
-    }
-    lassign [post_script psrr.tcl $folder] status output
-    list $status [string match {*no data file*psrr_g4.txt*} $output]
+    set folder [partial_case psrr_missing [file join $cases psrr] {psrr_g1.txt psrr_g2.txt}]
+    post_failure psrr.tcl $folder {*no data file*psrr_g4.txt*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -867,8 +966,7 @@ test range-post-known {the post script finds the same output excursion at each g
 test range-post-missing {a run without its gain-2 ramp fails} -body {
     set folder [file join [temporaryDirectory] range_missing]
     range_case $folder 2
-    lassign [post_script range.tcl $folder] status output
-    list $status [string match {*no data file*range_g2.txt*} $output]
+    post_failure range.tcl $folder {*no data file*range_g2.txt*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
@@ -895,6 +993,196 @@ test harmonic-levels-dead {a flat record has no fundamental and fails} -body {
     lassign [sampled 0 4e-6 401 {expr {1.65}}] xs ys
     measure::harmonic_levels $xs $ys 1e6 0 4 5
 } -returnCodes error -match glob -result {no fundamental*}
+
+# Window post script on one-pole responses
+# Each point is one pole, placed so that it falls 3 dB (not 3.01 dB) at a bandwidth in MHz,
+# swept from 100 kHz to 300 MHz at 200 points a decade; gains, when given, replace each
+# setting's own low-frequency gain.
+proc window_case {folder bandwidths {gains {}}} {
+    file mkdir $folder
+    set freqs [sweep 1e5 3e8 200]
+    set index 0
+    foreach gain {1 2 4} {
+        foreach level {-1 -0.5 0 0.5 1} {
+            set pole [expr {1e6 * [lindex $bandwidths $index] / sqrt(pow(10.0, 0.3) - 1.0)}]
+            set low [expr {[llength $gains] ? [lindex $gains $index] : $gain}]
+            set channel [open [file join $folder window_g${gain}_$level.txt] w]
+            foreach f $freqs {
+                set x [expr {$f / $pole}]
+                puts $channel "$f [expr {$low / (1.0 + $x * $x)}] [expr {-$low * $x / (1.0 + $x * $x)}]"
+            }
+            close $channel
+            incr index
+        }
+    }
+}
+
+proc window_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(bw_win_g\d_min_mhz|bw_win_g1_m0p9_mhz|bw_win_g2_p0p225_mhz|bw_win_g4_m0p1125_mhz|bw_window_min_mhz) = (\S+)$} $line - name value]} {
+            lappend figures $name [format %.2f $value]
+        } elseif {[string match {least bandwidth*} $line]} {
+            lappend figures $line
+        }
+    }
+    return $figures
+}
+
+test window-post-known {each point reads its pole, and the least is found last at gain 4} -body {
+    set folder [file join [temporaryDirectory] window_known]
+    window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
+    lassign [post_script window.tcl $folder] status output
+    list $status [window_figures $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {bw_win_g1_m0p9_mhz 20.00 bw_win_g1_min_mhz 20.00 bw_win_g2_p0p225_mhz 31.00 bw_win_g2_min_mhz 22.00 bw_win_g4_m0p1125_mhz 26.80 bw_win_g4_min_mhz 18.00 {least bandwidth at gain 4 with the input at vcm + 0.225 V} bw_window_min_mhz 18.00}}
+
+test window-post-first {the least found first, at gain 1 below mid-rail} -body {
+    set folder [file join [temporaryDirectory] window_first]
+    window_case $folder {14.4 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
+    lassign [post_script window.tcl $folder] status output
+    list $status [lrange [window_figures $output] end-2 end]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{least bandwidth at gain 1 with the input at vcm - 0.9 V} bw_window_min_mhz 14.40}}
+
+test window-post-clipped {a point whose low-frequency gain is half the setting's fails} -body {
+    set folder [file join [temporaryDirectory] window_clipped]
+    window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18} {1 1 1 1 1  2 2 2 2 1  4 4 4 4 4}
+    post_failure window.tcl $folder {*gain 2, input at vcm + 0.45 V: low-frequency gain 1.0000 is not within 10% of 2*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test window-post-missing {a run without one of its sweeps fails} -body {
+    set folder [file join [temporaryDirectory] window_missing]
+    window_case $folder {20 21 31 30 30  22 24 32 31 30.4  23.2 26.8 30.4 29.6 18}
+    file delete [file join $folder window_g2_-0.5.txt]
+    post_failure window.tcl $folder {*no data file*window_g2_-0.5.txt*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+# Change post script on exponential changes
+proc change_case {folder up down {high 2.85}} {
+    file mkdir $folder
+    lassign [change_record $up $down $high] times values
+    set channel [open [file join $folder change.txt] w]
+    foreach t $times v $values {
+        puts $channel "$t 0.45 2.85 $v"
+    }
+    close $channel
+}
+
+proc change_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(change_\S+_ns) = (\S+)$} $line - name value]} {
+            lappend figures $name [format %.2f $value]
+        } elseif {[string match {slower change*} $line]} {
+            lappend figures $line
+        }
+    }
+    return $figures
+}
+
+test change-post-worst {the slower change is picked, a fall of 20 ns time constant and then a rise} -body {
+    set result {}
+    foreach {name up down} {fall 10e-9 20e-9 rise 20e-9 10e-9} {
+        set folder [file join [temporaryDirectory] change_$name]
+        change_case $folder $up $down
+        lassign [post_script change.tcl $folder] status output
+        file delete -force $folder
+        lappend result $status [change_figures $output]
+    }
+    return $result
+} -result {0 {change_up_ns 69.08 change_down_ns 138.16 {slower change: the fall} change_settle_ns 138.16} 0 {change_up_ns 138.16 change_down_ns 69.08 {slower change: the rise} change_settle_ns 138.16}}
+
+test change-post-stuck {a channel that never switches fails instead of reading 0} -body {
+    set folder [file join [temporaryDirectory] change_stuck]
+    change_case $folder 10e-9 10e-9 0.45
+    lassign [post_script change.tcl $folder] status output
+    list $status [string match {*settles at 0.45,*} $output] [string match {*change_up_ns*} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
+test change-post-garbled {a record with a garbled row fails} -body {
+    set folder [file join [temporaryDirectory] change_garbled]
+    file mkdir $folder
+    file copy -force [file join $cases change_garbled.txt] [file join $folder change.txt]
+    post_failure change.tcl $folder {*change.txt line 4:*not a number*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+# Stage offsets across the gain-2 window
+# Follower offsets of 5 and 8 mV, copy offsets of -10 and -6 mV and buffer offsets of 3 and
+# -1 mV, with ym 0.6 V apart and vcm 0.4 mV above mid-rail.
+set stage_low [dict create ym 1.349 x 1.354 zg 1.0476 out 1.0506 vcm 1.6504]
+set stage_high [dict create ym 1.949 x 1.957 zg 2.2576 out 2.2566 vcm 1.6504]
+
+proc rounded {pairs} {
+    set result {}
+    foreach {name value} $pairs {
+        lappend result $name [format %.4f $value]
+    }
+    return $result
+}
+
+test stage-offsets-known {each stage's offset at each end, and a share of 0.3/0.6 - 0.4/1.21 %} -body {
+    rounded [measure::stage_offsets $stage_low $stage_high 2]
+} -result {vos_gain_low_mv 5.0000 vos_gain_high_mv 8.0000 vos_copy_low_mv -10.0000 vos_copy_high_mv -6.0000 vos_buffer_low_mv 3.0000 vos_buffer_high_mv -1.0000 handover_share_pct 0.1694}
+
+test stage-offsets-swapped {the ends swapped make ym fall, which fails} -body {
+    measure::stage_offsets $stage_high $stage_low 2
+} -returnCodes error -match glob -result {ym and zg must rise*}
+
+test stage-offsets-gain {the copy is judged against the gain given, so gain 4 moves it by 2 (x - vcm)} -body {
+    lrange [rounded [measure::stage_offsets $stage_low $stage_high 4]] 4 7
+} -result {vos_copy_low_mv 582.8000 vos_copy_high_mv -619.2000}
+
+test stage-offsets-missing {a level without zg fails} -body {
+    measure::stage_offsets [dict remove $stage_low zg] $stage_high 2
+} -returnCodes error -result {no zg at the low level}
+
+test stage-offsets-garbled {a node voltage that is no number fails} -body {
+    measure::stage_offsets $stage_low [dict replace $stage_high x nan] 2
+} -returnCodes error -result {x at the high level is not a number: nan}
+
+# Offset post script on the same stage offsets
+proc offset_figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line - name value]} {
+            lappend figures $name [format %.4f $value]
+        }
+    }
+    return $figures
+}
+
+test offset-post-known {the post script prints the offsets, both slopes and the stage offsets} -body {
+    lassign [post_script offset.tcl [file join $cases offset]] status output
+    list $status [offset_figures $output]
+} -result {0 {vos_in_mv 20.4000 gain_error_g2_signed_pct 0.5000 gain_error_g2_pct 0.5000 vos_gain_low_mv 5.0000 vos_gain_high_mv 8.0000 vos_copy_low_mv -10.0000 vos_copy_high_mv -6.0000 vos_buffer_low_mv 3.0000 vos_buffer_high_mv -1.0000 handover_share_pct 0.1694 gain_factor_g1_pct -0.5000}}
+
+test offset-post-missing {a run without its gain-1 sweep fails} -body {
+    set folder [partial_case offset_missing [file join $cases offset] {offset_g2.txt offset_g4.txt}]
+    post_failure offset.tcl $folder {*no data file*offset_g1.txt*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test offset-post-no-probes {a gain-2 sweep without the stage nodes fails} -body {
+    set folder [partial_case offset_no_probes [file join $cases offset] {offset_g1.txt offset_g4.txt}]
+    set channel [open [file join $folder offset_g2.txt] w]
+    puts $channel "1.35 1.35 1.0506 1.6504\n1.95 1.95 2.2566 1.6504"
+    close $channel
+    post_failure offset.tcl $folder {*4 columns, expected 7*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
 
 # Fail on any failed or skipped test
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
