@@ -23,7 +23,7 @@ set devices {
     MNCNT  n     8     0.75 1  vcn    vcn    cna   vss
     MNCNB  n     1.3   0.7  1  cna    vcn    vss   vss
     MNSWD  n     5     2    1  swp    swp    vss   vss
-    MNSWM  n     6.25  2    1  tn     swp    vss   vss
+    MNSWM  n     5     2    1  tn     swp    vss   vss
     MNSWT  n     5     2    1  pbt    swp    vss   vss
     MNSBD  n     5     2    1  nbt    nbt    vss   vss
     MNSB1  n     2.5   2    1  fp1    nbt    vss   vss
@@ -41,8 +41,8 @@ set devices {
     MNX    n     200   1    20 nx     gn     vss   vss
     MNZ    n     200   1    20 nz     gn     vss   vss
     MNR2   niso  4     1    1  vbna   vbna   nr    nr
-    MNF2   niso  32    1    4  gpl    vbna   ml    ml
-    MNF    niso  32    1    4  gp     vbna   gn    gn
+    MNF2   niso  16    1    2  gpl    vbna   ml    ml
+    MNF    niso  16    1    2  gp     vbna   gn    gn
     MPBVP  p     16    2    2  vbp    vbp    vdd   vdd
     MPBS   p     4     1    1  vbps   vbps   vdd   vdd
     MPBNA  p     16    2    2  vbna   vbp    vdd   vdd
@@ -54,11 +54,11 @@ set devices {
     MPTL   p     20    2    2  tp     vbp    vdd   vdd
     MPKA   p     1.6   2    1  swp    vbp    vdd   vdd
     MPSWD  p     20    2    2  swn    swn    vdd   vdd
-    MPSWM  p     40    2    4  tp     swn    vdd   vdd
+    MPSWM  p     20    2    2  tp     swn    vdd   vdd
     MPSWT  p     20    2    2  nbt    swn    vdd   vdd
     MPSBD  p     20    2    2  pbt    pbt    vdd   vdd
-    MPSB1  p     12.5  2    1  fp1    pbt    vdd   vdd
-    MPSB2  p     12.5  2    1  cc     pbt    vdd   vdd
+    MPSB1  p     10    2    1  fp1    pbt    vdd   vdd
+    MPSB2  p     10    2    1  cc     pbt    vdd   vdd
     MPVD   p     32    1    4  va     va     vdd   vdd
     MPR1   p     41.4  1    2  prc    pr     vdd   vdd
     MPRC   p     24.84 0.5  2  pr     vcp    prc   vdd
@@ -70,8 +70,8 @@ set devices {
     MPS2   p     52    1    4  cc     vbps   vdd   vdd
     MPC1   p     80    0.5  4  gpl    vcasp  fp1   vdd
     MPC2   p     80    0.5  4  gp     vcasp  cc    vdd
-    MPF2   p     96    1    8  ml     vbpa   gpl   gpl
-    MPF    p     96    1    8  gn     vbpa   gp    gp
+    MPF2   p     48    1    4  ml     vbpa   gpl   gpl
+    MPF    p     48    1    4  gn     vbpa   gp    gp
     MPXC   p     360   0.5  24 x      vcp    px    vdd
     MPZC   p     360   0.5  24 z      vcp    pz    vdd
     MPX    p     480   1    24 px     gp     vdd   vdd
@@ -80,8 +80,8 @@ set devices {
     RSW2   r     0.35  27   2  vb     -      vsw   vss
     RCP    r     0.35  2.7  1  cc     -      cpr   vss
     RCN    r     0.35  2.7  1  fn2    -      cnr   vss
-    CCP    c     15.5  15.5 1  x      -      cpr   -
-    CCN    c     15.5  15.5 1  x      -      cnr   -
+    CCP    c     16.5  16.5   1  x      -      cpr   -
+    CCN    c     16.5  16.5   1  x      -      cnr   -
 }
 
 # Rows, bottom to top

@@ -125,7 +125,7 @@ C {lab_pin.sym} 580 750 0 1 {name=l46 lab=nrc}
 C {lab_pin.sym} 580 810 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 580 780 0 1 {name=l48 lab=vss}
 T {MNR1 W/L 17.25/1 nf 1} 430 830 0 0 0.25 0.25 {}
-T {MNX replica at 1/11.6, about 150 uA standby at tt} 430 852 0 0 0.2 0.2 {}
+T {MNX replica at 1/11.6, 76 uA standby at tt} 430 852 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1040 0 0 {name=MPR1 L=1 W=41.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 580 1010 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 580 1070 0 1 {name=l51 lab=prc}
 C {lab_pin.sym} 580 1040 0 1 {name=l52 lab=vdd}
 T {MPR1 W/L 41.4/1 nf 2} 430 1090 0 0 0.25 0.25 {}
-T {MPX replica at 1/11.6, about 150 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
+T {MPX replica at 1/11.6, 75 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPRC L=0.5 W=24.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2260 290 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2260 260 0 1 {name=l124 lab=vss}
 T {MNSWD W/L 5/2 nf 1} 2110 310 0 0 0.25 0.25 {}
 T {switched PMOS tail current} 2110 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 520 0 0 {name=MNSWM L=2 W=6.25 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 520 0 0 {name=MNSWM L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -327,8 +327,8 @@ C {lab_pin.sym} 2220 520 0 0 {name=l125 lab=swp}
 C {lab_pin.sym} 2260 490 0 1 {name=l126 lab=tn}
 C {lab_pin.sym} 2260 550 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2260 520 0 1 {name=l128 lab=vss}
-T {MNSWM W/L 6.25/2 nf 1} 2110 570 0 0 0.25 0.25 {}
-T {adds 1.25 times it to the NMOS tail} 2110 592 0 0 0.2 0.2 {}
+T {MNSWM W/L 5/2 nf 1} 2110 570 0 0 0.25 0.25 {}
+T {adds it to the NMOS tail} 2110 592 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 780 0 0 {name=MNSWT L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -349,7 +349,7 @@ C {lab_pin.sym} 2260 1070 0 1 {name=l135 lab=pbt}
 C {lab_pin.sym} 2260 1040 0 1 {name=l136 lab=vdd}
 T {MPSBD W/L 20/2 nf 2} 2110 1090 0 0 0.25 0.25 {}
 T {diode of that copy} 2110 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1300 0 0 {name=MPSB1 L=2 W=12.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1300 0 0 {name=MPSB1 L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -357,9 +357,9 @@ C {lab_pin.sym} 2220 1300 0 0 {name=l137 lab=pbt}
 C {lab_pin.sym} 2260 1270 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 2260 1330 0 1 {name=l139 lab=fp1}
 C {lab_pin.sym} 2260 1300 0 1 {name=l140 lab=vdd}
-T {MPSB1 W/L 12.5/2 nf 1} 2110 1350 0 0 0.25 0.25 {}
-T {0.625 of it into fp1, the NMOS pair's extra draw} 2110 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1560 0 0 {name=MPSB2 L=2 W=12.5 nf=1 mult=1
+T {MPSB1 W/L 10/2 nf 1} 2110 1350 0 0 0.25 0.25 {}
+T {half of it into fp1} 2110 1372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1560 0 0 {name=MPSB2 L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -367,8 +367,8 @@ C {lab_pin.sym} 2220 1560 0 0 {name=l141 lab=pbt}
 C {lab_pin.sym} 2260 1530 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 2260 1590 0 1 {name=l143 lab=cc}
 C {lab_pin.sym} 2260 1560 0 1 {name=l144 lab=vdd}
-T {MPSB2 W/L 12.5/2 nf 1} 2110 1610 0 0 0.25 0.25 {}
-T {0.625 of it into cc} 2110 1632 0 0 0.2 0.2 {}
+T {MPSB2 W/L 10/2 nf 1} 2110 1610 0 0 0.25 0.25 {}
+T {half of it into fp2} 2110 1632 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 1820 0 0 {name=MPKA L=2 W=1.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -409,7 +409,7 @@ C {lab_pin.sym} 2260 2630 0 1 {name=l159 lab=swn}
 C {lab_pin.sym} 2260 2600 0 1 {name=l160 lab=vdd}
 T {MPSWD W/L 20/2 nf 2} 2110 2650 0 0 0.25 0.25 {}
 T {switched NMOS tail current} 2110 2672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 2860 0 0 {name=MPSWM L=2 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 2860 0 0 {name=MPSWM L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -417,8 +417,8 @@ C {lab_pin.sym} 2220 2860 0 0 {name=l161 lab=swn}
 C {lab_pin.sym} 2260 2830 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 2260 2890 0 1 {name=l163 lab=tp}
 C {lab_pin.sym} 2260 2860 0 1 {name=l164 lab=vdd}
-T {MPSWM W/L 40/2 nf 4} 2110 2910 0 0 0.25 0.25 {}
-T {adds twice it to the PMOS tail, so the PMOS pair alone matches the NMOS pair} 2110 2932 0 0 0.2 0.2 {}
+T {MPSWM W/L 20/2 nf 2} 2110 2910 0 0 0.25 0.25 {}
+T {adds it to the PMOS tail} 2110 2932 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 3120 0 0 {name=MPSWT L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -573,7 +573,7 @@ C {lab_pin.sym} 2820 1820 0 1 {name=l226 lab=vss}
 T {MNS2 W/L 24/1 nf 4} 2670 1870 0 0 0.25 0.25 {}
 T {matched to MNS1} 2670 1892 0 0 0.2 0.2 {}
 T {Floating class-AB control} 3300 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 0 0 0 {name=MPF2 L=1 W=96 nf=8 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 0 0 0 {name=MPF2 L=1 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -581,9 +581,9 @@ C {lab_pin.sym} 3340 0 0 0 {name=l227 lab=vbpa}
 C {lab_pin.sym} 3380 -30 0 1 {name=l228 lab=gpl}
 C {lab_pin.sym} 3380 30 0 1 {name=l229 lab=ml}
 C {lab_pin.sym} 3380 0 0 1 {name=l230 lab=gpl}
-T {MPF2 W/L 96/1 nf 8} 3230 50 0 0 0.25 0.25 {}
+T {MPF2 W/L 48/1 nf 4} 3230 50 0 0 0.25 0.25 {}
 T {left-branch copy of MPF} 3230 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 260 0 0 {name=MNF2 L=1 W=32 nf=4 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 260 0 0 {name=MNF2 L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -591,9 +591,9 @@ C {lab_pin.sym} 3340 260 0 0 {name=l231 lab=vbna}
 C {lab_pin.sym} 3380 230 0 1 {name=l232 lab=gpl}
 C {lab_pin.sym} 3380 290 0 1 {name=l233 lab=ml}
 C {lab_pin.sym} 3380 260 0 1 {name=l234 lab=ml}
-T {MNF2 W/L 32/1 nf 4} 3230 310 0 0 0.25 0.25 {}
+T {MNF2 W/L 16/1 nf 2} 3230 310 0 0 0.25 0.25 {}
 T {left-branch copy of MNF, isolated p-well} 3230 332 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 520 0 0 {name=MPF L=1 W=96 nf=8 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 520 0 0 {name=MPF L=1 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -601,9 +601,9 @@ C {lab_pin.sym} 3340 520 0 0 {name=l235 lab=vbpa}
 C {lab_pin.sym} 3380 490 0 1 {name=l236 lab=gp}
 C {lab_pin.sym} 3380 550 0 1 {name=l237 lab=gn}
 C {lab_pin.sym} 3380 520 0 1 {name=l238 lab=gp}
-T {MPF W/L 96/1 nf 8} 3230 570 0 0 0.25 0.25 {}
-T {floating class-AB PMOS, 8:1 of MPR2, twice the first standby} 3230 592 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 780 0 0 {name=MNF L=1 W=32 nf=4 mult=1
+T {MPF W/L 48/1 nf 4} 3230 570 0 0 0.25 0.25 {}
+T {floating class-AB PMOS, 4:1 of MPR2} 3230 592 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3360 780 0 0 {name=MNF L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -611,7 +611,7 @@ C {lab_pin.sym} 3340 780 0 0 {name=l239 lab=vbna}
 C {lab_pin.sym} 3380 750 0 1 {name=l240 lab=gp}
 C {lab_pin.sym} 3380 810 0 1 {name=l241 lab=gn}
 C {lab_pin.sym} 3380 780 0 1 {name=l242 lab=gn}
-T {MNF W/L 32/1 nf 4} 3230 830 0 0 0.25 0.25 {}
+T {MNF W/L 16/1 nf 2} 3230 830 0 0 0.25 0.25 {}
 T {floating class-AB NMOS, isolated p-well} 3230 852 0 0 0.2 0.2 {}
 T {X stage and compensation} 3860 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3920 0 0 0 {name=MPX L=1 W=480 nf=24 mult=1
@@ -654,16 +654,16 @@ C {lab_pin.sym} 3940 810 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 3940 780 0 1 {name=l262 lab=vss}
 T {MNX W/L 200/1 nf 20} 3790 830 0 0 0.25 0.25 {}
 T {X main, long L for copy accuracy} 3790 852 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1040 0 0 {name=CCP model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1040 0 0 {name=CCP model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 1010 0 1 {name=l263 lab=x}
 C {lab_pin.sym} 3920 1070 0 1 {name=l264 lab=cpr}
-T {CCP MIM 15.5 x 15.5 um} 3790 1090 0 0 0.25 0.25 {}
-T {0.49 pF, with RCP into the P fold} 3790 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1300 0 0 {name=CCN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+T {CCP MIM 16.5 x 16.5 um} 3790 1090 0 0 0.25 0.25 {}
+T {0.55 pF, with RCP into the P fold} 3790 1112 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1300 0 0 {name=CCN model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 1270 0 1 {name=l265 lab=x}
 C {lab_pin.sym} 3920 1330 0 1 {name=l266 lab=cnr}
-T {CCN MIM 15.5 x 15.5 um} 3790 1350 0 0 0.25 0.25 {}
-T {0.49 pF, with RCN into the N fold} 3790 1372 0 0 0.2 0.2 {}
+T {CCN MIM 16.5 x 16.5 um} 3790 1350 0 0 0.25 0.25 {}
+T {0.55 pF, with RCN into the N fold} 3790 1372 0 0 0.2 0.2 {}
 T {Z copy} 4420 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4480 0 0 0 {name=MPZ L=1 W=480 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
