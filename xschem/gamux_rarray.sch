@@ -270,7 +270,7 @@ well junctions carry no device here,
 because Magic extracts none from the
 layout; their capacitance comes with the
 extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
@@ -282,10 +282,10 @@ C {lab_pin.sym} 2560 160 0 0 {name=l120 lab=gb_b}
 C {lab_pin.sym} 2600 190 0 1 {name=l121 lab=vcm}
 C {lab_pin.sym} 2600 160 0 1 {name=l122 lab=vss}
 T {Gain-1 capacitor, CG's side (W = L) is the
-value to retune: 21 um (about 0.9 pF), with
+value to retune: 22.2 um (about 1 pF), with
 CG2, sets R_Z C_Z to R_X C_X at gain 1 on the
-extracted core: the gain-1 window bandwidth at
-ss_hot against the overshoot at ff_cold.
+extracted core: 22.4 MHz at ss_hot against a
+ratio of 0.81 at ff_cold (bench ac).
 The layout script draws the same side. MG 14/0.5, two
 fingers on one drain: 0.5 kohm at tt,
 0.9 kohm at ss_hot, and about 7 fF on z
