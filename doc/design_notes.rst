@@ -637,3 +637,75 @@ Gain-1 model bandwidth at ff_cold
    gain-1 bandwidth at ff_cold is then 51.7 MHz. No other gain or corner has such a dip, so
    their figures are unchanged: at gain 2 the model reads 34.2, 23.9, 34.6 and 46.5 MHz against
    34.4, 24.3, 34.8 and 46.9 MHz on transistors at tt, ss_hot, ss_cold and ff_cold.
+
+Input stage: window bandwidth, channel-change settling, noise
+-------------------------------------------------------------
+
+The landed conveyor was kept. Every change to its input stage that was tried moved the THD row at
+ss_hot or the gain error past its limit, and those rows are binding while the window bandwidth,
+the settling and the noise targets are the project's own. Figures marked "schematic" come from
+scratch decks outside the tree that include the conveyor's schematic netlist, the extracted
+array, the other cells' schematics and the channel harness, driven by the tree's bench decks
+(stab, thd, dc, step, idd, noise) or by decks equivalent to benches window and change. The
+schematic conveyor reads slower than the extracted one at gain 1 (16.1 against 21.2 MHz at vcm,
+ss_hot), so only the differences between schematic runs were used. Figures marked "extracted"
+come from ``signoff sim`` of the named bench on a redrawn, DRC- and LVS-clean conveyor.
+
+Window bandwidth (project row bandwidth_window, 20 MHz), open. The landed design reads 14.4 MHz
+at ss_hot, at gain 1 with the input at vcm - 0.9 V (bench window, extracted). The X loop's
+crossover hardly moves with the input level (16.6 to 21.7 MHz at ss_hot, bench stab), but below
+vsw its margin rises to 85 to 89 degrees against 72 to 79 at and above vcm, so the loop loses the
+peaking that carries the response at vcm, in the gain stage and in the buffer alike.
+
+1. The switched NMOS tail mirrored twice into the PMOS tail (MPSWM 40/2): the least gain-1
+   window bandwidth at ss_hot rises from 12.3 to 16.1 MHz and the gain stage keeps 66.1 degrees
+   at ff_cold (schematic), but THD at ss_hot falls from -41.8 to -37.1 dBc (schematic).
+2. That mirror with the PMOS tail mirrored 1.25 times into the NMOS tail and the returns MPSB1
+   and MPSB2 raised to match, twice the output standby (floating pair 96/1 and 32/1) and
+   15.5 um compensation capacitors: 19.0 MHz at ss_hot, and 20.6 MHz with the gain-1 capacitor CG
+   at 21 um (26.1 MHz at ss_cold and 29.3 at tt with it, and 36.0 at ff_cold with CG at 22.2 um). The gain
+   stage keeps 61.9 degrees and the buffer 68.6 at ff_cold, 62.6 and 69.4 at the slow, cold,
+   low-MIM crossing (all extracted). The doubled standby takes the supply to 1.96 mA at tt and
+   costs the stacks their headroom: THD at ss_hot reads -35.6 dBc and the gain-2 error 2.22% at
+   ff_cold (extracted). With the landed standby and capacitors the mirrors alone still read
+   -38.3 dBc at ss_hot (extracted).
+3. A PMOS-side mirror of 1.3 only: THD -41.0 dBc at ss_hot against -41.8 (schematic), which leaves
+   no margin once extracted, for a gain-1 window bandwidth of 13.6 MHz against 12.3 (schematic).
+4. The landed conveyor with CG at 21 um: 15.6 MHz at ss_hot (extracted), and the overshoot at
+   ff_cold rises from 6.7 to 9.3%, so CG stays at 22.2 um.
+
+At 1 MHz the X loop's gain is only 20 to 40, so the follower's error follows the input pairs'
+transconductance, and any change of it across the pairs' handover is distortion. The THD row has
+0.9 dB of margin at ss_hot, set by the X-to-Z copy at the peaks. The window bandwidth cannot be
+bought by shaping the input transconductance until the output stacks free THD margin.
+
+Channel-change settling (project row channel_change_settling, 100 ns), open. The landed design
+takes 219 ns at ss_hot and 192 ns at tt (bench change, extracted). The loop slews at about
+22 V/us, the tail current into the two compensation capacitors, and after the slew the Z node
+leaves a residue of 10 to 20 mV that decays with R_Z C_Z, about 20 ns at gain 1, so a faster
+slew also leaves a larger residue.
+
+1. Both tails and the tail-switch chain at three times their current: 108 and 113 ns at ss_hot
+   (schematic), but 38 and 23 degrees at ff_cold for the gain stage and the buffer.
+2. The same with the input pairs at L = 3 um to hold their transconductance: 118 and 140 ns at
+   ss_hot, 58.2 and 60.0 degrees at ff_cold (schematic). With 5.4 um of res_high_po in each input
+   source instead: 161 and 184 ns, and the channel no longer reaches 0.3 V (schematic).
+3. Twice the output standby with 15.5 um capacitors (the design of attempt 2 above): 160 ns at
+   ss_hot, 148 ns at tt, 124 ns at ff_cold (extracted), with the THD and gain-error losses given
+   there. Twice the tails on top of it, pairs at L = 2 um: 114 ns, but 57.8 degrees at ff_cold
+   (schematic).
+
+The margin at ff_cold is held by a complex pole pair near 130 MHz (the loop's phase falls from
+-112 to -201 degrees between 50 and 200 MHz at ff_cold), which the nulling resistors do not
+move and the output standby does. The tail current, and with it the slew, can grow only with
+that pair.
+
+Input noise at gain 4 (stretch row noise_input_gain4, 30 nV/rtHz at tt), open at 61.3 nV/rtHz
+(bench noise, extracted). The folding sources MPS1, MPS2, MNS1 and MNS2 carry about 110 uA each
+against 6 uA in each input device, so their noise dominates.
+
+1. Each of them degenerated by 0.22 V of res_high_po (2 kohm), with the references MPBS and MNCS
+   degenerated to match: 39.6 nV/rtHz at tt, but THD at ss_hot -37.8 dBc (schematic).
+2. The same at 0.11 V (1 kohm): 43.0 nV/rtHz, THD -40.0 dBc and a gain-2 error of 0.89% at tt
+   (schematic). The degeneration takes its drop from the gate lines' swing at 3.0 V, and THD at
+   ss_hot has no margin for it.

@@ -257,3 +257,66 @@ Cases from the review of the revised plan
      - The logic bench runs at tt with its blocks listed, calls the model bench's parameter script
        on them, and derives its settle count from a model transient.
      - logic prints every parameter it took and the settle count (5 clocks of 20 ns at tt).
+
+Cases from the review of the second phase
+-----------------------------------------
+
+The second phase spends the unspent current on accuracy and margin, adds a power-down mode and
+draws the remaining analog blocks. Its review found five cases (W1 to W5). W2, W3 and W5 belong to
+the power-down mode and the drawn multiplexer, bias block and level shifters, which are not built
+yet, so they stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Every current in gamux_ccii scales with its ib, and the buffer runs at 15 uA against the
+       gain stage's 10 uA, so 0.6 mA more in the gain stage's input stage is 1.5 mA more in the
+       channel, and the X loops have no spare margin for more input transconductance.
+     - Budget does not close; risks stability and bandwidth rows
+     - Each cell change is costed at 2.5 times its gain-stage cost, and the channel is held at
+       3.0 mA at tt by the stretch row supply_current_target. Noise and offset come first from
+       degeneration and area, input current only where the loops' margin allows.
+     - idd reads 1.29 mA at tt on the landed design. Three times the tail current took the gain
+       stage to 38 degrees at ff_cold (stab, schematic). Twice the output standby read 1.96 mA at
+       tt with 61.9 degrees at ff_cold and 62.6 at the slow, cold, low-MIM crossing (stab,
+       extracted), and lost THD and gain error, so it was not kept. The design notes give every
+       attempt.
+   * - W2
+     - In power-down, the tail-switch divider and the floating class-AB pair stay on with only
+       the bias off.
+     - Row misses 40 to 1000 times
+     - Series switch in the divider, vbpa and vbna pulled off
+     - Open: the power-down mode is not built.
+   * - W3
+     - A wake-up timed to the run's own final value reads 0 us for a channel that never wakes.
+     - A row that cannot fail
+     - Input at full scale, expected step, fail when the end value is off
+     - Open: the power-down mode is not built.
+   * - W4
+     - The budget of the gain-2 error under mismatch left out the buffer's own handover, and a
+       check that compared each sample's end-point offsets with its own gain error agreed by
+       construction.
+     - Budget does not close; a check that cannot fail
+     - The offset bench prints, for every sample, each stage's offset at both ends of the gain-2
+       window (x - ym for the gain stage, zg against the copy of x, out - zg for the buffer), the
+       handover share from those offsets, and the gain factor as the gain-1 slope from vcm + 0.2 V
+       to vcm + 0.8 V, which crosses neither conveyor's vsw. The two shares are stretch rows
+       handover_share and gain_factor_gain1 (within 0.9% at 3 sigma).
+     - offset with 30 samples at tt (signoff sim, extracted core): handover share -1.90 to
+       +1.56%, gain factor -2.10 to +2.04%, sigmas of about 10 mV for the follower, 16 mV for
+       the copy and 6 to 7 mV for the buffer. The gain factor comes from a sweep of its own, not
+       from the end-point offsets, so the two can disagree. The post script's arithmetic is
+       tested on a table of known stage offsets (make test).
+   * - W5
+     - Once gamux_bias is drawn, the model fault that patches only its schematic changes nothing
+       that is simulated.
+     - A planted fault stops being caught
+     - Patch the schematic and the layout script together
+     - Open: gamux_bias is not drawn. The faults check still reruns every fault on this tree.
