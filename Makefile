@@ -9,7 +9,7 @@ TOOLS := xschem ngspice tclsh magic openvaf signoff iverilog vvp yosys
 BUILD := build
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlist layout rtl flow model tools test channel check table crossings model-scan model-thd plots plots-gain plots-thd plots-scan plots-layout plots-test clean
+.PHONY: all netlist layout rtl flow model tools test channel check table crossings model-scan model-thd offset-budget plots plots-gain plots-thd plots-scan plots-layout plots-test clean
 all: netlist
 
 # Check the kit and the tools
@@ -73,6 +73,7 @@ test: | tools
 	tclsh tests/measure.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 	tclsh tests/logic.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 	tclsh tests/model.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
+	tclsh tests/offset_budget.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 
 # Run the whole channel at the typical corner
 # The table is printed even when a row misses, and the target then fails.
@@ -128,6 +129,17 @@ model-thd: netlist layout model
 	@cp $(BUILD)/model_thd/signoff/spec/model_thd/$(CORNER)_vdd_3.0/spectrum.txt \
 	  $(BUILD)/model_thd/signoff/spec/model_thd/$(CORNER)_vdd_3.0/thd.txt $(BUILD)/model_thd/
 	@cat $(BUILD)/model_thd/thd.txt
+
+# Budget the gain-4 input offset by device group at tt on the schematic; this run is not part of CI
+# It keeps the table of groups, the short table and every device's figures in build/offset_budget.
+offset-budget: netlist
+	@rm -rf $(BUILD)/offset_budget
+	@mkdir -p $(BUILD)/offset_budget
+	signoff sim signoff/gamux.toml offset_budget --corner tt --schematic -j 1 --out $(BUILD)/offset_budget/signoff
+	@cp $(BUILD)/offset_budget/signoff/spec/offset_budget/tt/budget.rst \
+	  $(BUILD)/offset_budget/signoff/spec/offset_budget/tt/summary.rst \
+	  $(BUILD)/offset_budget/signoff/spec/offset_budget/tt/devices.rst $(BUILD)/offset_budget/
+	@cat $(BUILD)/offset_budget/summary.rst
 
 # Draw the datasheet's plots into doc/plots; this target is not part of CI and needs gnuplot
 # RUNS is the spec folder of a sign-off run (make check) or of signoff sim --out DIR.

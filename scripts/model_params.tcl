@@ -43,6 +43,12 @@ proc modelparams::simulate {folder deck} {
     set log [file join $folder [file rootname $deck].log]
     puts "simulating $deck"
     set status [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
+    return [modelparams::checked_log $folder $deck $status $message]
+}
+
+# Read the log of a finished ngspice run on a deck and stop on its exit status or a failure line
+proc modelparams::checked_log {folder deck status message} {
+    set log [file join $folder [file rootname $deck].log]
     set text [modelparams::slurp $log]
     if {$status} {
         modelparams::stop "ngspice ended abnormally on $deck ($message); see $log"

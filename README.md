@@ -107,6 +107,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 | `make test` | The measurement tests alone |
 | `make crossings` | Each block's shortest bench at the crossing corners of `benches/crossings.toml`, once, outside CI |
 | `make model-scan`, `make model-thd` | Records on the model, outside CI: all twelve states with the settling of each (`build/model_scan/`), and 64 periods at 1 MHz, gain 2 and 3.0 V with THD and harmonics (`build/model_thd/`); `CORNER=ss_hot` picks another corner |
+| `make offset-budget` | The gain-4 input offset split by device group at tt on the schematic, outside CI: each group's sensitivity at out and the sigma of its devices' gate-source voltage from a mismatch run of single devices, as tables in `build/offset_budget/` (the design notes keep the result) |
 | `make plots` | Draws the datasheet's plots into `doc/plots/` from a sign-off run (`RUNS`, default `build/signoff/gamux/spec`), the two model records and the drawn layouts. It needs gnuplot (Debian's gnuplot-nox) and KLayout's Python module (`PYTHON_EXE`), and is not part of CI |
 | `make plots-test` | Tests the plot generators on `tests/cases/plots` |
 
