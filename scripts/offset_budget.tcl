@@ -302,6 +302,14 @@ proc budget::share {terms gain} {
     return [expr {[budget::root_sum $products] / $gain}]
 }
 
+# Input-referred offset of the channel, as bench offset reads it
+proc budget::input_offset {output input reference gain} {
+    if {$gain <= 0} {
+        error "the gain must be positive, not $gain"
+    }
+    return [expr {($output - $reference) / $gain - ($input - $reference)}]
+}
+
 # Index of the term with the largest product of sensitivity and sigma
 proc budget::largest {terms} {
     if {[llength $terms] == 0} {
@@ -385,9 +393,9 @@ xbench s0 s1 s2 s3 d_sel0 d_sel1 d_gain0 d_gain1 out vdd 0 gamux_harness}
     }
 
     puts $out ".control"
-    puts $out "save out xbench.vcm i(vcheck_nominal) i(vcheck_stretched) [join $probes]"
+    puts $out "save out xbench.in0 xbench.vcm i(vcheck_nominal) i(vcheck_stretched) [join $probes]"
     puts $out "set wr_singlescale\nset wr_vecnames"
-    puts $out "op\nwrdata oppoint_$instance.txt v(out) v(xbench.vcm) i(vcheck_nominal) i(vcheck_stretched) [join $probes]"
+    puts $out "op\nwrdata oppoint_$instance.txt v(out) v(xbench.in0) v(xbench.vcm) i(vcheck_nominal) i(vcheck_stretched) [join $probes]"
     puts $out "unset wr_vecnames"
 
     # Sweep each gate source either side of zero
@@ -583,6 +591,7 @@ proc budget::main {} {
         set row [budget::named_row $path]
         lappend outputs [budget::pick $row v(out) $path]
         set vcm [budget::pick $row v(xbench.vcm) $path]
+        set input [budget::pick $row v(xbench.in0) $path]
         set stretch [expr {[budget::pick $row i(vcheck_nominal) $path] / [budget::pick $row i(vcheck_stretched) $path] - 1.0}]
         foreach device $devices {
             set name [dict get $device name]
@@ -600,7 +609,7 @@ proc budget::main {} {
     if {abs($vout - $other) > 1e-6} {
         error "the two decks disagree on out by [format %.3g [expr {$vout - $other}]] V"
     }
-    measure::emit budget_nominal_offset_mv [expr {1e3 * ($vout - $vcm) / $gain}]
+    measure::emit budget_nominal_offset_mv [expr {1e3 * [budget::input_offset $vout $input $vcm $gain]}]
     if {$stretch <= 0} {
         error "a longer unit does not read a higher resistance"
     }

@@ -80,6 +80,19 @@ test root-sum {3 and 4 sum to 5} -body {
     budget::root_sum {3 -4}
 } -match near -result {5.0 1e-12}
 
+# Input offset
+test input-offset-known {out 8 mV above four times the input about vcm is 2 mV at the input} -body {
+    budget::input_offset [expr {1.65 + 4 * 0.01 + 0.008}] 1.66 1.65 4
+} -match near -result {0.002 1e-12}
+
+test input-offset-sign {out below vcm with the input at vcm is a negative offset} -body {
+    budget::input_offset 1.647 1.65 1.65 4
+} -match near -result {-0.00075 1e-12}
+
+test input-offset-gain {a zero gain fails} -body {
+    budget::input_offset 1.647 1.65 1.65 0
+} -returnCodes error -match glob -result {*gain must be positive*}
+
 # Largest term of a group
 test largest-middle {the largest product wins wherever it sits, by magnitude} -body {
     list [budget::largest {{1 1e-3} {-3 1e-3} {2 1e-3}}] [budget::largest {{2 1e-3} {-3 1e-3} {1 1e-3}}]
