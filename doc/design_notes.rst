@@ -327,6 +327,8 @@ figure, so the conveyor's input stage sets it (30 samples at tt, bench offset):
 3. The input pairs and summing sources at four times the area: -18.5 to +19.6 mV (schematic),
    with the gain-1 bandwidth at 19.8 MHz at ss_hot, under the specification's 20 MHz.
 
+The section "Input stage offset budget" below splits the schematic figure by device group.
+
 Z pole at 60 MHz at ss_hot (V5, stretch row zpole_mhz), open. It reads 24.7 MHz at ss_hot and
 30.1 MHz at tt at gain 4 (bench yz, extracted core), which is 520 fF on the 12.35 kohm of R_Z
 with its switch: the buffer's input, the wide Z stack's drains and the switched capacitors'
@@ -375,6 +377,91 @@ Gain-1 capacitor at z
    and step). On the extracted array, a 24 um capacitor (about 1.15 pF) gives ratios of 0.83
    (ff_cold) to 0.92 (ss_hot), a gain-1 bandwidth of 22 MHz at ss_hot and overshoot under 2%
    (scratch reruns of the ac and step decks with that side).
+
+Input stage offset budget
+-------------------------
+
+The input offset at gain 4 splits by device group as in the table below. The figures come from
+``make offset-budget`` at tt on the schematic of every cell, run on commit eb13daa, which took 3
+minutes 44 seconds of wall time with two ngspice runs at a time. The run copies gamux_ccii with
+a DC source in series with the gate of every MOSFET and sweeps each source to -1 and +1 mV, one
+at a time, in the whole channel at gain 4 with every input at mid-rail, through the channel
+harness as bench offset does. The slope of out is that device's sensitivity, with its partner
+held. Each resistor unit is lengthened by 1% in turn, which raises its resistance by 0.971%. The
+sigma of each device's gate-source voltage comes from 100 mismatch samples (seeds 1 to 100, with
+the kit's mismatch switched on as signoff switches it for its samples) of a single device of its
+geometry. Each copy is fed the drain current that its device carries in the channel and is held
+at the channel's vds and vbs. A group's share is the root sum of sigma times sensitivity over its
+devices, divided by the gain of 4, so it is referred to the input as vos_in_mv is.
+
+====================================  ============  =================  ==========================  ====================
+Group                                 Devices       Sigma of Vgs (mV)  Sensitivity at out (mV/mV)  Share at gain 4 (mV)
+====================================  ============  =================  ==========================  ====================
+Gain stage, NMOS input pair           MNI1, MNI2    1.52 / 1.59        +3.370 / -3.372             1.86
+Gain stage, PMOS input pair           MPI1, MPI2    1.42 / 1.51        +0.506 / -0.505             0.26
+Gain stage, PMOS folding sources      MPS1, MPS2    1.59 / 1.80        -8.706 / +8.746             5.25
+Gain stage, NMOS folding sinks        MNS1, MNS2    1.72 / 1.49        -9.097 / +9.106             5.17
+Gain stage, PMOS folding cascodes     MPC1, MPC2    1.99 / 1.90        -0.252 / +0.252             0.17
+Gain stage, NMOS folding cascodes     MNC1, MNC2    2.04 / 2.20        -0.180 / +0.183             0.14
+Gain stage, PMOS tail-switch returns  MPSB1, MPSB2  2.63 / 2.18        -0.825 / +0.828             0.70
+Gain stage, NMOS tail-switch returns  MNSB1, MNSB2  3.84 / 3.34        -0.236 / +0.237             0.30
+Gain stage, PMOS X and Z mains        MPX, MPZ      0.59 / 0.55        +23.257 / -23.267           4.70
+Gain stage, NMOS X and Z mains        MNX, MNZ      0.57 / 0.57        +23.108 / -23.117           4.68
+Gain stage, PMOS X and Z cascodes     MPXC, MPZC    0.94 / 0.86        +0.888 / -0.888             0.28
+Gain stage, NMOS X and Z cascodes     MNXC, MNZC    0.72 / 0.75        +0.996 / -0.997             0.26
+Buffer, NMOS input pair               MNI1, MNI2    1.41 / 1.40        +0.838 / -0.839             0.42
+Buffer, PMOS folding sources          MPS1, MPS2    1.82 / 1.71        -1.956 / +1.968             1.23
+Buffer, NMOS folding sinks            MNS1, MNS2    1.62 / 1.77        -2.109 / +2.112             1.27
+Buffer, PMOS tail-switch returns      MPSB1, MPSB2  2.58 / 2.66        -0.187 / +0.188             0.17
+22 other groups, each under 0.10 mV                                                                0.15
+R_Z and R_X units                     5 units                                                      0.001
+Root sum                                                                                           10.29
+====================================  ============  =================  ==========================  ====================
+
+The sensitivity column gives each device's own figure (mV at out per mV of its gate raised), and
+the resistor units' sigma is 0.13 to 0.16% of a unit. The 22 groups under 0.1 mV are the
+floating pairs, the replica stacks, the tails and tail switches, the divider that sets vsw and the
+bias and cascode lines of both conveyors, and the buffer's PMOS input pair, folding cascodes, NMOS
+tail-switch returns and X and Z stacks. The buffer's two stacks drive out together, so their
+mismatch hardly moves it. The run writes every group's row to ``build/offset_budget/budget.rst``
+and every device's current, vgs, vds, sigma, sensitivity and share to
+``build/offset_budget/devices.rst``. Without mismatch the input offset is -0.76 mV.
+
+The root sum, 10.3 mV, is the sigma that the budget predicts for vos_in_mv, which puts 3 sigma at
+30.9 mV. Bench offset on commit 85c6494, whose circuit is the same (30 samples at tt on the
+schematic, ``signoff sim signoff/gamux.toml offset --corner tt --schematic``), reads -29.5 and
++31.2 mV at its mean minus and plus 3 sigma. That is a sigma of 10.1 mV, the band's half-width
+divided by 3. Compare the
+budget's root sum with the bench's sigma, not with its band, because the band also carries the
+samples' mean (+0.8 mV). The two sigmas agree within 2%, well inside the 13% that a sigma from 30
+samples carries.
+
+The gain stage gives 10.1 mV and the buffer 1.8 mV. Four groups of the gain stage carry 93% of the
+variance: the folding sources MPS1 and MPS2, the folding sinks MNS1 and MNS2, and the PMOS and NMOS
+X and Z mains. Each folding device carries 105 to 110 uA against the 15 uA of an input device, so
+its mismatch reaches out 2.6 times more strongly than the input pair's. A main's mismatch moves
+the Z standby current into R_Z, at 23 mV of out per mV. A 3-sigma offset of 15 mV is a sigma of
+5 mV. With the other groups as they are (2.8 mV in root sum), the four leading groups must come
+down to about 2.1 mV each, under half of their present shares.
+
+The budget leaves out the following:
+
+* Mismatch in gamux_bias, the decoder and the multiplexer, and in the conveyor's resistors RSW1,
+  RSW2, RCP and RCN, none of which was shifted.
+* Any other condition than tt, 3.3 V, 27 C, gain 4 and the input at mid-rail. There the NMOS pair
+  carries the X loop (each PMOS input device carries 1.9 uA), so with the input below vsw the
+  PMOS pair and the other folding side take over and the shares move.
+* The extracted core, which this run does not simulate.
+* Interaction between mismatches. Each sensitivity is taken alone about the nominal operating
+  point, and the root sum assumes that the devices draw independently.
+
+Each sampled sigma carries about 7% of sampling error. In the SKY130 device models the
+g5v0d10v5 mismatch is a threshold shift of 8.2 mV um (NMOS) and 12 mV um (PMOS) over the square
+root of the gate area, and the sampled sigmas follow it (1.45 mV expected for the 32/1 um MNI1 and
+MNI2, 1.52 and 1.59 mV sampled). The single-device copies are held at the intrinsic vds and vbs
+that ngspice reports. In a scratch run of one sample deck with the mismatch off, a copy's gate sat
+up to 8 mV from its channel value for the bias devices near triode (MPCPB and MNCNB) and under
+2.5 mV from it elsewhere. A threshold shift moves vgs alike at either point.
 
 Crossing corners
 ----------------
