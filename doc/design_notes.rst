@@ -317,8 +317,9 @@ and not from the cascodes' output resistance. Wider mains would lower it and fai
 margin and the Z pole, which are already short.
 
 Input offset at gain 4, 3-sigma within 15 mV (stretch row offset), open. The Z standby
-mismatch was the plan's largest expected share, but halving the standby did not move the
-figure, so the conveyor's input stage sets it (30 samples at tt, bench offset):
+mismatch was the plan's largest expected share. Halving the standby did not move the figure,
+and the budget below puts 79% of the variance in the gain stage's folding sources and sinks and
+9% in the X and Z mains (30 samples at tt, bench offset):
 
 1. The first cut: -25.8 to +23.3 mV (schematic). The final design: -29.8 to +28.3 mV (extracted
    core, ``signoff sim`` with the 16.5 um compensation capacitors).
@@ -327,7 +328,7 @@ figure, so the conveyor's input stage sets it (30 samples at tt, bench offset):
 3. The input pairs and summing sources at four times the area: -18.5 to +19.6 mV (schematic),
    with the gain-1 bandwidth at 19.8 MHz at ss_hot, under the specification's 20 MHz.
 
-The section "Input stage offset budget" below splits the schematic figure by device group.
+The section "Input stage offset budget" below splits the figure by device group, on the schematic.
 
 Z pole at 60 MHz at ss_hot (V5, stretch row zpole_mhz), open. It reads 24.7 MHz at ss_hot and
 30.1 MHz at tt at gain 4 (bench yz, extracted core), which is 520 fF on the 12.35 kohm of R_Z
@@ -382,8 +383,8 @@ Input stage offset budget
 -------------------------
 
 The input offset at gain 4 splits by device group as in the table below. The figures come from
-``make offset-budget`` at tt on the schematic of every cell, run on commit eb13daa, which took 3
-minutes 44 seconds of wall time with two ngspice runs at a time. The run copies gamux_ccii with
+``make offset-budget`` at tt on the schematic of every cell, run on commit 92db0a9, which took 4
+minutes 31 seconds of wall time with two ngspice runs at a time. The run copies gamux_ccii with
 a DC source in series with the gate of every MOSFET and sweeps each source to -1 and +1 mV, one
 at a time, in the whole channel at gain 4 with every input at mid-rail, through the channel
 harness as bench offset does. The slope of out is that device's sensitivity, with its partner
@@ -394,29 +395,28 @@ geometry. Each copy is fed the drain current that its device carries in the chan
 at the channel's vds and vbs. A group's share is the root sum of sigma times sensitivity over its
 devices, divided by the gain of 4, so it is referred to the input as vos_in_mv is.
 
-====================================  ============  =================  ==========================  ====================
-Group                                 Devices       Sigma of Vgs (mV)  Sensitivity at out (mV/mV)  Share at gain 4 (mV)
-====================================  ============  =================  ==========================  ====================
-Gain stage, NMOS input pair           MNI1, MNI2    1.52 / 1.59        +3.370 / -3.372             1.86
-Gain stage, PMOS input pair           MPI1, MPI2    1.42 / 1.51        +0.506 / -0.505             0.26
-Gain stage, PMOS folding sources      MPS1, MPS2    1.59 / 1.80        -8.706 / +8.746             5.25
-Gain stage, NMOS folding sinks        MNS1, MNS2    1.72 / 1.49        -9.097 / +9.106             5.17
-Gain stage, PMOS folding cascodes     MPC1, MPC2    1.99 / 1.90        -0.252 / +0.252             0.17
-Gain stage, NMOS folding cascodes     MNC1, MNC2    2.04 / 2.20        -0.180 / +0.183             0.14
-Gain stage, PMOS tail-switch returns  MPSB1, MPSB2  2.63 / 2.18        -0.825 / +0.828             0.70
-Gain stage, NMOS tail-switch returns  MNSB1, MNSB2  3.84 / 3.34        -0.236 / +0.237             0.30
-Gain stage, PMOS X and Z mains        MPX, MPZ      0.59 / 0.55        +23.257 / -23.267           4.70
-Gain stage, NMOS X and Z mains        MNX, MNZ      0.57 / 0.57        +23.108 / -23.117           4.68
-Gain stage, PMOS X and Z cascodes     MPXC, MPZC    0.94 / 0.86        +0.888 / -0.888             0.28
-Gain stage, NMOS X and Z cascodes     MNXC, MNZC    0.72 / 0.75        +0.996 / -0.997             0.26
-Buffer, NMOS input pair               MNI1, MNI2    1.41 / 1.40        +0.838 / -0.839             0.42
-Buffer, PMOS folding sources          MPS1, MPS2    1.82 / 1.71        -1.956 / +1.968             1.23
-Buffer, NMOS folding sinks            MNS1, MNS2    1.62 / 1.77        -2.109 / +2.112             1.27
-Buffer, PMOS tail-switch returns      MPSB1, MPSB2  2.58 / 2.66        -0.187 / +0.188             0.17
-22 other groups, each under 0.10 mV                                                                0.15
-R_Z and R_X units                     5 units                                                      0.001
-Root sum                                                                                           10.29
-====================================  ============  =================  ==========================  ====================
+====================================  ========================  =================  ==========================  ====================
+Group                                 Devices                   Sigma of Vgs (mV)  Sensitivity at out (mV/mV)  Share at gain 4 (mV)
+====================================  ========================  =================  ==========================  ====================
+Gain stage, NMOS input pair           MNI1, MNI2                1.52 / 1.59        +3.444 / -3.444             1.90
+Gain stage, PMOS input pair           MPI1, MPI2                1.42 / 1.51        +0.496 / -0.497             0.26
+Gain stage, PMOS folding sources      MPS1, MPS2                1.59 / 1.80        -10.549 / +10.616           6.36
+Gain stage, NMOS folding sinks        MNS1, MNS2                1.72 / 1.49        -11.023 / +11.035           6.27
+Gain stage, PMOS folding cascodes     MPC1, MPC2                1.99 / 1.90        -0.302 / +0.303             0.21
+Gain stage, NMOS folding cascodes     MNC1, MNC2                2.04 / 2.20        -0.217 / +0.223             0.16
+Gain stage, PMOS tail-switch returns  MPSB1, MPSB2              2.93 / 2.42        -0.738 / +0.742             0.70
+Gain stage, NMOS tail-switch returns  MNSB1, MNSB2              3.84 / 3.34        -0.264 / +0.265             0.34
+Gain stage, PMOS X and Z mains        MPX, MPZ                  0.59 / 0.54        +12.103 / -12.117           2.43
+Gain stage, NMOS X and Z mains        MNX, MNZ                  0.57 / 0.57        +12.183 / -12.197           2.47
+Gain stage, Bias and cascode lines    15 devices, largest MPBS  5.79               -0.066                      0.11
+Buffer, NMOS input pair               MNI1, MNI2                1.41 / 1.40        +0.844 / -0.844             0.42
+Buffer, PMOS folding sources          MPS1, MPS2                1.82 / 1.71        -2.305 / +2.328             1.45
+Buffer, NMOS folding sinks            MNS1, MNS2                1.62 / 1.77        -2.490 / +2.493             1.50
+Buffer, PMOS tail-switch returns      MPSB1, MPSB2              2.88 / 2.96        -0.162 / +0.164             0.17
+23 other groups, each under 0.10 mV                                                                            0.17
+R_Z and R_X units                     5 units                                                                  0.002
+Root sum                                                                                                       10.04
+====================================  ========================  =================  ==========================  ====================
 
 The sensitivity column gives each device's own figure (mV at out per mV of its gate raised), and
 the resistor units' sigma is 0.13 to 0.16% of a unit. The 22 groups under 0.1 mV are the
@@ -427,29 +427,30 @@ mismatch hardly moves it. The run writes every group's row to ``build/offset_bud
 and every device's current, vgs, vds, sigma, sensitivity and share to
 ``build/offset_budget/devices.rst``. Without mismatch the input offset is -0.76 mV.
 
-The root sum, 10.3 mV, is the sigma that the budget predicts for vos_in_mv, which puts 3 sigma at
-30.9 mV. Bench offset on commit 85c6494, whose circuit is the same (30 samples at tt on the
-schematic, ``signoff sim signoff/gamux.toml offset --corner tt --schematic``), reads -29.5 and
-+31.2 mV at its mean minus and plus 3 sigma. That is a sigma of 10.1 mV, the band's half-width
-divided by 3. Compare the
-budget's root sum with the bench's sigma, not with its band, because the band also carries the
-samples' mean (+0.8 mV). The two sigmas agree within 2%, well inside the 13% that a sigma from 30
-samples carries.
+The root sum, 10.0 mV, is the sigma that the budget predicts for vos_in_mv, which puts 3 sigma at
+30.1 mV. Bench offset reads -29.8 and +28.3 mV at its mean minus and plus 3 sigma (30 samples at
+tt on the extracted core, in the sign-off run of make check), a sigma of 9.7 mV, the band's
+half-width divided by 3. Compare the budget's root sum with the bench's sigma, not with its
+band, because the band also carries the samples' mean. The two agree within 4%, inside the 13%
+that a sigma from 30 samples carries, although the budget runs on the schematic and the bench on
+the extracted core.
 
-The gain stage gives 10.1 mV and the buffer 1.8 mV. Four groups of the gain stage carry 93% of the
-variance: the folding sources MPS1 and MPS2, the folding sinks MNS1 and MNS2, and the PMOS and NMOS
-X and Z mains. Each folding device carries 105 to 110 uA against the 15 uA of an input device, so
-its mismatch reaches out 2.6 times more strongly than the input pair's. A main's mismatch moves
-the Z standby current into R_Z, at 23 mV of out per mV. A 3-sigma offset of 15 mV is a sigma of
-5 mV. With the other groups as they are (2.8 mV in root sum), the four leading groups must come
-down to about 2.1 mV each, under half of their present shares.
+The gain stage gives 9.8 mV and the buffer 2.1 mV. Four groups of the gain stage carry 91% of the
+variance: the folding sources MPS1 and MPS2 and the folding sinks MNS1 and MNS2 (79% between
+them), and the PMOS and NMOS X and Z mains. Each folding device carries 104 to 110 uA against the
+12 uA of an NMOS input device at mid-rail, so its mismatch reaches out 3.2 times more strongly than
+the input pair's. A main's mismatch moves the Z standby current into R_Z, at 12 mV of out per mV.
+A 3-sigma offset of 15 mV is a sigma of 5 mV. With every other group as it is (4.6 mV in root
+sum), the folding sources and sinks must come down to about 1.4 mV each, under a quarter of their
+present shares, which is what degenerating them aims at (see "Input stage: window bandwidth,
+channel-change settling, noise").
 
 The budget leaves out the following:
 
 * Mismatch in gamux_bias, the decoder and the multiplexer, and in the conveyor's resistors RSW1,
   RSW2, RCP and RCN, none of which was shifted.
 * Any other condition than tt, 3.3 V, 27 C, gain 4 and the input at mid-rail. There the NMOS pair
-  carries the X loop (each PMOS input device carries 1.9 uA), so with the input below vsw the
+  carries the X loop (each PMOS input device carries 1.5 uA), so with the input below vsw the
   PMOS pair and the other folding side take over and the shares move.
 * The extracted core, which this run does not simulate.
 * Interaction between mismatches. Each sensitivity is taken alone about the nominal operating
