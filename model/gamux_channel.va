@@ -6,7 +6,7 @@
 module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib, vdd, vss);
     inout in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib, vdd, vss;
     electrical in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib, vdd, vss;
-    electrical ym, z1, z2;
+    electrical ym, z1, z2, z3;
 
     // Input network
     (*type="instance"*) parameter real ron = 158 from (0:inf);          // ohm, mux on-resistance at mid-rail
@@ -32,8 +32,26 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
     (*type="instance"*) parameter real q_g2 = 0.66 from (0:inf);
     (*type="instance"*) parameter real q_g4 = 0.72 from (0:inf);
 
-    // Large signal
-    (*type="instance"*) parameter real slew_rate = 30e6 from (0:inf);   // V/s at the output
+    // Slew rate at the output and the tail after slewing, each gain setting
+    // The tail follows lead times the slew rate through a lag of decay while the output slews,
+    // and what the lag still holds when the slewing ends is left on the output and decays.
+    (*type="instance"*) parameter real slew_rise_g1 = 20e6 from (0:inf);    // V/s
+    (*type="instance"*) parameter real slew_rise_g2 = 25e6 from (0:inf);    // V/s
+    (*type="instance"*) parameter real slew_rise_g4 = 25e6 from (0:inf);    // V/s
+    (*type="instance"*) parameter real slew_fall_g1 = 20e6 from (0:inf);    // V/s
+    (*type="instance"*) parameter real slew_fall_g2 = 25e6 from (0:inf);    // V/s
+    (*type="instance"*) parameter real slew_fall_g4 = 25e6 from (0:inf);    // V/s
+    (*type="instance"*) parameter real lead_rise_g1 = 3.2e-9;               // s
+    (*type="instance"*) parameter real lead_rise_g2 = 0;                    // s
+    (*type="instance"*) parameter real lead_rise_g4 = 0;                    // s
+    (*type="instance"*) parameter real lead_fall_g1 = 4.9e-9;               // s
+    (*type="instance"*) parameter real lead_fall_g2 = 0;                    // s
+    (*type="instance"*) parameter real lead_fall_g4 = 0;                    // s
+    (*type="instance"*) parameter real decay_g1 = 17e-9 from [0:inf);       // s
+    (*type="instance"*) parameter real decay_g2 = 0 from [0:inf);           // s
+    (*type="instance"*) parameter real decay_g4 = 0 from [0:inf);           // s
+
+    // Swing
     (*type="instance"*) parameter real clip_high = 0.094;               // V below vdd, negative beyond it
     (*type="instance"*) parameter real clip_low = 0.091;                // V above vss, negative beyond it
     (*type="instance"*) parameter real knee_high = 0.05 from (0:inf);   // V, width of the upper clipping knee
@@ -51,6 +69,7 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
     real half, s0, s1, g0, g1;
     real w0, w1, w2, w3, wg1, wg2, wg4;
     real gain, vos, omega, q, target, zmax, zmin, zabs, zclip, pin;
+    real rise, fall, limit, rate, saturation, lead, decay, drive;
     real c_norm;
 
     // Soft-plus, the smooth form of max(x, 0)
@@ -90,6 +109,9 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
         vos = wg1 * vos_g1 + wg2 * vos_g2 + wg4 * vos_g4;
         omega = `M_TWO_PI * (wg1 * f0_g1 + wg2 * f0_g2 + wg4 * f0_g4);
         q = wg1 * q_g1 + wg2 * q_g2 + wg4 * q_g4;
+        rise = wg1 * slew_rise_g1 + wg2 * slew_rise_g2 + wg4 * slew_rise_g4;
+        fall = wg1 * slew_fall_g1 + wg2 * slew_fall_g2 + wg4 * slew_fall_g4;
+        decay = wg1 * decay_g1 + wg2 * decay_g2 + wg4 * decay_g4;
 
         // Input pins
         I(in0, vss) <+ (c_in_off + w0 * (c_in_on - c_in_off)) * ddt(V(in0, vss));
@@ -108,15 +130,34 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
 
         // Gain stage and buffer: pole pair from Y to the output, slew-limited, about vcm
         target = gain * (V(ym, vcm) + vos);
+        if (V(z2) > 0) begin
+            limit = rise;
+            lead = wg1 * lead_rise_g1 + wg2 * lead_rise_g2 + wg4 * lead_rise_g4;
+        end else begin
+            limit = fall;
+            lead = wg1 * lead_fall_g1 + wg2 * lead_fall_g2 + wg4 * lead_fall_g4;
+        end
+        rate = limit * tanh(omega * V(z2) / limit);
         I(z1) <+ c_norm * ddt(V(z1));
-        I(z1) <+ -c_norm * slew_rate * tanh(omega * V(z2) / slew_rate);
+        I(z1) <+ -c_norm * rate;
         I(z2) <+ c_norm * ddt(V(z2));
         I(z2) <+ -c_norm * omega * (target - V(z1) - V(z2) / q);
+
+        // Tail, driven only while the output slews
+        // The eighth power keeps the drive out of small signals and of a sine well under the
+        // slew rate, so neither the pole pair nor the distortion sees it.
+        saturation = tanh(omega * V(z2) / limit);
+        saturation = saturation * saturation;
+        saturation = saturation * saturation;
+        saturation = saturation * saturation;
+        I(z3) <+ c_norm * decay * ddt(V(z3));
+        drive = lead * rate * saturation;
+        I(z3) <+ c_norm * (V(z3) - drive);
 
         // Swing, clipped smoothly at both rails
         zmax = V(vdd) - clip_high;
         zmin = V(vss) + clip_low;
-        zabs = V(vcm) + V(z1);
+        zabs = V(vcm) + V(z1) + V(z3) - drive;
         zclip = zabs - softplus(zabs - zmax, knee_high) + softplus(zmin - zabs, knee_low);
 
         // Output

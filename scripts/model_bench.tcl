@@ -33,6 +33,40 @@ set wr_singlescale}
     close $channel
 }
 
+# Write the full-scale channel change of bench change for one circuit, in a folder of its own
+proc write_change {folder title includes} {
+    file mkdir $folder
+    set channel [open [file join $folder change.sp] w]
+    puts $channel "* $title"
+    foreach file $includes {
+        puts $channel ".include \"$file\""
+    }
+    puts $channel ".param vdd=$::env(SIGNOFF_VDD)"
+    puts $channel ".include \"[file join $::root benches lib change.sp]\""
+    puts $channel {.control
+save s0 s1 out
+set wr_singlescale
+set numdgt=16
+tran 0.1n 900n 0 0.1n
+wrdata change.txt v(s0) v(s1) v(out)
+.endc
+.end}
+    close $channel
+}
+
+# Settling of a written change in ns, the slower direction, by the post script of bench change
+proc change_settling {folder circuit} {
+    set status [catch {exec -ignorestderr env SIGNOFF_DIR=$folder tclsh [file join $::root benches post change.tcl] 2>@1} text]
+    if {$status} {
+        error "the change post script failed on the $circuit channel: [string trim $text]"
+    }
+    foreach name {up down settle} {
+        set $name [modelparams::printed $text change_${name}_ns]
+    }
+    puts [format "change on the %s channel settles in %.1f ns up and %.1f ns down" $circuit $up $down]
+    return $settle
+}
+
 # Bandwidth of a written response
 proc bandwidth {path} {
     set rows [measure::table $path 3]
@@ -61,13 +95,20 @@ proc main {} {
 
     # Sweep the transistor channel at gain 2 and the model at every gain
     set harness [file join $root benches lib harness.sp]
-    write_ac [file join $folder channel.sp] "GAMUX model bench: transistor channel" \
-        [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
-            [file join $root spice gamux_channel.spice] $harness] {2}
+    set transistor_decks [list [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
+        [file join $root spice gamux_channel.spice] $harness]
+    write_ac [file join $folder channel.sp] "GAMUX model bench: transistor channel" $transistor_decks {2}
     write_ac [file join $folder model.sp] "GAMUX model bench: channel model" [list $wrapper $harness] {1 2 4}
+    write_change [file join $folder change_model] "GAMUX model bench: change on the channel model" [list $wrapper $harness]
+    write_change [file join $folder change_transistor] "GAMUX model bench: change on the transistor channel" $transistor_decks
     cd $folder
     modelparams::simulate $folder model.sp
     modelparams::simulate $folder channel.sp
+    foreach circuit {model transistor} {
+        cd [file join $folder change_$circuit]
+        modelparams::simulate [pwd] change.sp
+    }
+    cd $folder
 
     # Compare the gain-2 bandwidths
     foreach gain {1 2 4} {
@@ -77,6 +118,14 @@ proc main {} {
     set transistor [bandwidth [file join $folder channel_g2.txt]]
     measure::emit transistor_bw_g2_mhz [expr {$transistor / 1e6}]
     measure::emit bw_g2_error_pct [modelfit::error_pct $model(2) $transistor]
+
+    # Compare the settling of the full-scale change, the slower direction of each
+    foreach circuit {model transistor} {
+        set settle($circuit) [change_settling [file join $folder change_$circuit] $circuit]
+    }
+    measure::emit settle_model_ns $settle(model)
+    measure::emit settle_transistor_ns $settle(transistor)
+    measure::emit settle_error_pct [modelfit::error_pct $settle(model) $settle(transistor)]
 }
 
 if {[catch main message]} {

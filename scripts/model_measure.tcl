@@ -175,22 +175,98 @@ proc modelfit::slope_level {slopes levels middle direction value} {
     return {}
 }
 
-# Slew rate of a record with a rising and a falling step
-# The lesser of the steepest rise and the steepest fall, in units a second.
-proc modelfit::slew {times values} {
+# Slew rate and tail of one full-scale step
+# The levels before the edge and at stop are the means over the window ahead of each. The
+# ramp is the line through the 20% and 80% crossings, and it ends where that line reaches
+# 100%. The output starts to slew some ns after the edge, and the model's ramp starts at once,
+# so the slew rate is the step over the time from the edge to the ramp's end. The tail is the
+# last monotonic approach of the output to its final level, fitted as an exponential from 70%
+# of its peak down to floor, a fraction of the step. An approach that peaks inside band has no
+# tail. The model drives its tail only while it slews, and stops a time fade ahead of the
+# ramp's end, where its pole pair leaves slewing. The lead, in s, is the excess over the ramp
+# per unit of slew rate that such a tail needs, so that what is left of it at the ramp's end
+# is the fitted exponential there.
+# Returns the slew rate, the lead and the decay time constant, both 0 without a tail.
+proc modelfit::large_step {times values edge stop fade {window 20e-9} {band 1e-3} {floor 3e-4}} {
     measure::rising $times
-    set rise 0.0
-    set fall 0.0
-    set count [llength $times]
-    for {set k 1} {$k < $count} {incr k} {
-        set slope [expr {([lindex $values $k] - [lindex $values [expr {$k - 1}]]) / ([lindex $times $k] - [lindex $times [expr {$k - 1}]])}]
-        set rise [expr {max($rise, $slope)}]
-        set fall [expr {max($fall, -$slope)}]
+    if {[llength $values] != [llength $times]} {
+        error "[llength $times] times but [llength $values] values"
     }
-    if {$rise <= 0 || $fall <= 0} {
-        error "the record lacks a rising or a falling step"
+    set before [measure::mean $times $values [expr {$edge - $window}] $edge]
+    set final [measure::mean $times $values [expr {$stop - $window}] $stop]
+    set step [expr {$final - $before}]
+    set size [expr {abs($step)}]
+    if {$size < 1e-3} {
+        error "no step after $edge s"
     }
-    return [expr {min($rise, $fall)}]
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+
+    # Draw the ramp through the 20% and 80% crossings
+    set t20 [measure::cross $times $values [expr {$before + 0.2 * $step}] either $edge]
+    set t80 [measure::cross $times $values [expr {$before + 0.8 * $step}] either $t20]
+    if {$t80 > $stop} {
+        error "the step does not reach 80% before $stop s"
+    }
+    set end [expr {$t20 + 0.8 * ($t80 - $t20) / 0.6}]
+    set ramp [expr {$end - $edge}]
+    set slew [expr {$size / $ramp}]
+
+    # Take the residual from the ramp's end, as a fraction of the step towards its direction
+    set first [measure::index_at $times $end]
+    set last [expr {[measure::index_at $times $stop] - 1}]
+    set residuals {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend residuals [expr {$sign * ([lindex $values $k] - $final) / $size}]
+    }
+
+    # Find where the output enters the floor for good, and the peak of its approach before that
+    set count [llength $residuals]
+    set settled $count
+    while {$settled > 0 && abs([lindex $residuals [expr {$settled - 1}]]) < $floor} {
+        incr settled -1
+    }
+    if {$settled == $count} {
+        error "the output does not settle within [expr {100.0 * $floor}]% of its step by $stop s"
+    }
+    if {$settled == 0} {
+        return [list $slew 0.0 0.0]
+    }
+    set peak [expr {$settled - 1}]
+    set side [expr {[lindex $residuals $peak] > 0}]
+    while {$peak > 0} {
+        set previous [lindex $residuals [expr {$peak - 1}]]
+        if {($previous > 0) != $side || abs($previous) < abs([lindex $residuals $peak])} break
+        incr peak -1
+    }
+    set height [expr {abs([lindex $residuals $peak])}]
+    if {$height < $band} {
+        return [list $slew 0.0 0.0]
+    }
+
+    # Fit the exponential from 70% of the peak to the floor
+    set xs {}
+    set ys {}
+    for {set k $peak} {$k <= $settled} {incr k} {
+        set residual [expr {abs([lindex $residuals $k])}]
+        if {$residual > 0.7 * $height || $residual == 0} continue
+        lappend xs [expr {[lindex $times [expr {$first + $k}]] - $end}]
+        lappend ys [expr {log($residual)}]
+    }
+    if {[llength $xs] < 5} {
+        error "the tail after [format %.4g $end] s has [llength $xs] points"
+    }
+    lassign [modelfit::line $xs $ys] slope intercept
+    if {$slope >= 0} {
+        error "the tail after [format %.4g $end] s does not decay"
+    }
+    set decay [expr {-1.0 / $slope}]
+    set excess [expr {($side ? 1.0 : -1.0) * $size * exp($intercept)}]
+    if {$fade < 0 || $fade >= $ramp} {
+        error "fade $fade s does not lie within the ramp of $ramp s"
+    }
+    set drive [expr {$ramp - $fade}]
+    set lead [expr {$excess * exp($fade / $decay) / ($slew * (1.0 - exp(-$drive / $decay)))}]
+    return [list $slew $lead $decay]
 }
 
 # Magnitude of an error in percent of a reference

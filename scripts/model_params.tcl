@@ -27,8 +27,10 @@ proc modelparams::slurp {path} {
 }
 
 # Write a deck from a block deck, with the corner's header and cells after its title
+# $ROOT in the deck becomes the project's root, as signoff does for its own decks.
 proc modelparams::compose {source target header netlist} {
-    set lines [split [modelparams::slurp $source] \n]
+    global root
+    set lines [split [string map [list {$ROOT} $root] [modelparams::slurp $source]] \n]
     set channel [open $target w]
     puts $channel [lindex $lines 0]
     puts $channel ".include \"$header\""
@@ -99,7 +101,7 @@ proc modelparams::main {folder} {
     set here [pwd]
     cd $folder
     set muxlog [modelparams::simulate $folder mux.sp]
-    set gainlog [modelparams::simulate $folder gain.sp]
+    modelparams::simulate $folder gain.sp
     cd $here
 
     # Input network from the multiplexer
@@ -111,9 +113,15 @@ proc modelparams::main {folder} {
             [measure::column $rows [expr {$column + 1}]] 10e6]
     }
 
-    # Supply current and bias pin
-    dict set params idd [modelparams::printed $gainlog idd_a]
-    dict set params v_ib [modelparams::printed $gainlog ib_pin_v]
+    # Supply current and bias pin over the last 200 ns of the idle run
+    set rows [measure::table [file join $folder idle.txt] 3]
+    set times [measure::column $rows 0]
+    if {[lindex $times end] < 1.999e-6} {
+        error "the idle run stopped at [lindex $times end] s, short of 2 us"
+    }
+    set start [expr {[lindex $times end] - 200e-9}]
+    dict set params idd [measure::mean $times [measure::column $rows 1] $start]
+    dict set params v_ib [measure::mean $times [measure::column $rows 2] $start]
 
     # Buffer alone into its load
     set rows [measure::table [file join $folder ac_buffer.txt] 5]
@@ -146,7 +154,7 @@ proc modelparams::main {folder} {
         }
     }
 
-    # Clip levels against the rails, and slew rate
+    # Clip levels against the rails
     set rows [measure::table [file join $folder swing.txt] 4]
     lassign [modelfit::clip [measure::column $rows 0] [measure::column $rows 2]] high low knee_high knee_low
     set supply $env(SIGNOFF_VDD)
@@ -154,8 +162,25 @@ proc modelparams::main {folder} {
     dict set params clip_low $low
     dict set params knee_high $knee_high
     dict set params knee_low $knee_low
-    set rows [measure::table [file join $folder slew.txt] 2]
-    dict set params slew_rate [modelfit::slew [measure::column $rows 0] [measure::column $rows 1]]
+
+    # Slew rate and tail of each direction at each gain, from the full-scale steps
+    # The model's pole pair leaves slewing about 1/(2 pi f0 q) before the ramp's end.
+    foreach gain {1 2 4} {
+        set rows [measure::table [file join $folder step_g$gain.txt] 3]
+        set times [measure::column $rows 0]
+        set output [measure::column $rows 1]
+        set fade [expr {1.0 / (2.0 * acos(-1) * [dict get $params f0_g$gain] * [dict get $params q_g$gain])}]
+        set decays {}
+        foreach direction {rise fall} edge {20e-9 420e-9} stop {420e-9 820e-9} {
+            lassign [modelfit::large_step $times $output $edge $stop $fade] slew lead decay
+            dict set params slew_${direction}_g$gain $slew
+            dict set params lead_${direction}_g$gain $lead
+            if {$decay > 0} {
+                lappend decays $decay
+            }
+        }
+        dict set params decay_g$gain [expr {[llength $decays] ? [tcl::mathop::+ {*}$decays] / [llength $decays] : 0.0}]
+    }
 
     # Print and write the parameters
     set words {}

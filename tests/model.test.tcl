@@ -192,18 +192,25 @@ test clip-unreached {a sweep that reaches neither limit fails} -body {
     modelfit::clip $inputs $outputs
 } -returnCodes error -match glob -result {*does not reach both limits*}
 
-# Slew rate
-proc trapezoid {rise fall} {
+# Slew rate and tail of a full-scale step
+# The output waits delay after the edge at 20 ns, ramps at slew, and from the ramp's end
+# carries a tail of amplitude towards the step's direction that rises in 1 ns and decays with
+# decay. The record runs to 420 ns in steps of 0.2 ns.
+proc full_step {step slew delay amplitude decay} {
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set start [expr {20e-9 + $delay}]
+    set end [expr {$start + abs($step) / $slew}]
     set times {}
     set values {}
-    for {set k 0} {$k <= 2000} {incr k} {
-        set t [expr {$k * 0.1e-9}]
-        if {$t < 20e-9} {
-            set v 0.5
-        } elseif {$t < 100e-9} {
-            set v [expr {min(2.5, 0.5 + $rise * ($t - 20e-9))}]
+    for {set k 0} {$k <= 2100} {incr k} {
+        set t [expr {$k * 0.2e-9}]
+        if {$t < $start} {
+            set v 0.45
+        } elseif {$t < $end} {
+            set v [expr {0.45 + $sign * $slew * ($t - $start)}]
         } else {
-            set v [expr {max(0.5, 2.5 - $fall * ($t - 100e-9))}]
+            set age [expr {$t - $end}]
+            set v [expr {0.45 + $step + $sign * $amplitude * (exp(-$age / $decay) - exp(-$age / 1e-9))}]
         }
         lappend times $t
         lappend values $v
@@ -211,17 +218,43 @@ proc trapezoid {rise fall} {
     return [list $times $values]
 }
 
-test slew-rise {the slower rise of 30 V/us is the slew rate} -body {
-    modelfit::slew {*}[trapezoid 30e6 50e6]
-} -match near -result {30e6 0.01e6}
+test large-step-rise {a rise at 20 V/us after 5 ns, with a 60 mV tail of 17 ns} -body {
+    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.06 17e-9] 20e-9 420e-9 6e-9
+} -match nearlist -result {19.2e6 0.02e6 4.452e-9 0.02e-9 17e-9 0.05e-9}
 
-test slew-fall {the slower fall of 30 V/us is the slew rate} -body {
-    modelfit::slew {*}[trapezoid 50e6 30e6]
-} -match near -result {30e6 0.01e6}
+test large-step-fall {a fall at 18 V/us after 5 ns, with a 100 mV tail of 20 ns below its level} -body {
+    modelfit::large_step {*}[full_step -2.4 18e6 5e-9 0.1 20e-9] 20e-9 420e-9 6e-9
+} -match nearlist -result {17.349e6 0.02e6 7.791e-9 0.03e-9 20e-9 0.05e-9}
 
-test slew-one-way {a record with no fall fails} -body {
-    modelfit::slew {0 1e-9 2e-9 3e-9} {0 0.5 1.0 1.0}
-} -returnCodes error -match glob -result {*lacks a rising or a falling step*}
+test large-step-undershoot {a tail that approaches from short of the level gives a negative lead} -body {
+    lindex [modelfit::large_step {*}[full_step 2.4 20e6 5e-9 -0.06 17e-9] 20e-9 420e-9 6e-9] 1
+} -match near -result {-4.452e-9 0.02e-9}
+
+test large-step-no-tail {a tail that peaks at 0.05% of the step is none} -body {
+    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.0012 17e-9] 20e-9 420e-9 6e-9
+} -match nearlist -result {19.2e6 0.02e6 0 0 0 0}
+
+test large-step-unsettled {an output that moves by 1% in the last 5 ns fails} -body {
+    lassign [full_step 2.4 20e6 5e-9 0.06 17e-9] times values
+    for {set k 2075} {$k <= 2100} {incr k} {
+        lset values $k [expr {[lindex $values $k] + 0.024}]
+    }
+    modelfit::large_step $times $values 20e-9 420e-9 6e-9
+} -returnCodes error -match glob -result {*does not settle within*}
+
+test large-step-flat {a record with no step fails} -body {
+    modelfit::large_step {0 1e-9 2e-9 3e-9 4e-9} {1 1 1 1 1} 2e-9 4e-9 1e-9 1e-9
+} -returnCodes error -match glob -result {no step after*}
+
+test large-step-garbled {a non-number in the record fails} -body {
+    lassign [full_step 2.4 20e6 5e-9 0.06 17e-9] times values
+    lset values 1000 abc
+    modelfit::large_step $times $values 20e-9 420e-9 6e-9
+} -returnCodes error -match glob -result {*}
+
+test large-step-fade {a fade longer than the ramp fails} -body {
+    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.06 17e-9] 20e-9 420e-9 200e-9
+} -returnCodes error -match glob -result {*does not lie within the ramp*}
 
 # Bandwidth error
 test error-pct {36 MHz against 34 MHz is 5.88%} -body {
