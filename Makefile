@@ -9,8 +9,10 @@ TOOLS := xschem ngspice tclsh magic openvaf signoff iverilog vvp yosys
 BUILD := build
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlist layout rtl flow model tools test channel check table crossings model-scan model-thd plots plots-gain plots-thd plots-scan plots-layout plots-test clean
-all: netlist
+.PHONY: all netlist layout rtl flow model tools test channel check table crossings model-scan model-thd datasheet plots plots-gain plots-thd plots-scan plots-layout plots-test clean
+
+# Build everything that a bench needs: netlists, drawn cells, the sequencer and the model
+all: netlist layout rtl model
 
 # Check the kit and the tools
 tools:
@@ -87,7 +89,7 @@ channel: netlist layout rtl
 	exit $$status
 
 # Sign off every configuration, then list what is open
-check: netlist layout rtl model test
+check: all test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -24,9 +24,17 @@ set model_data [file join $work thd_model.txt]
 plot::write_data $model_data $spectrum
 puts "read the model spectrum, [llength $spectrum] lines"
 
+# Draw each line from the floor of the frame, because gnuplot's impulses start at zero, which
+# is the top of a scale in dBc
+set floor -120
+proc from_floor {x colour width title} {
+    global floor
+    return "using $x:($floor):(0):(\$2 > $floor ? \$2 - ($floor) : 0) with vectors nohead lw $width lc rgb '$colour' title $title"
+}
+set plots [list "'$model_data' [from_floor {($1/1e6)} #1f4e9c 2 "sprintf('model, THD %.1f dBc', [dict get $figures thd_dbc])"]"]
+
 # Take harmonics 2 to 5 of the transistor bench over its last four periods
-set plots [list "'$model_data' using (\$1/1e6):2 with impulses lw 2 lc rgb '#1f4e9c' title sprintf('model, THD %.1f dBc', [dict get $figures thd_dbc])"]
-foreach corner {tt ss_hot} colour {"#2a8a3e" "#b5301f"} offset {-0.06 0.06} {
+foreach corner {tt ss_hot} colour {"#2a8a3e" "#b5301f"} offset {-0.12 0.12} {
     # The thd row runs at 3.0 V, which names its folders CORNER_vdd_3.0
     set folders [glob -nocomplain -types d [file join $runs thd $corner] [file join $runs thd ${corner}_vdd_*]]
     set path [file join [lindex [lsort $folders] 0] thd.txt]
@@ -45,7 +53,8 @@ foreach corner {tt ss_hot} colour {"#2a8a3e" "#b5301f"} offset {-0.06 0.06} {
     }
     set data [file join $work thd_$corner.txt]
     plot::write_data $data $points
-    lappend plots "'$data' using 1:2 with points pt 7 ps 1.2 lc rgb '$colour' title 'transistors, $corner (extracted core)' noenhanced"
+    lappend plots "'$data' [from_floor 1 $colour 3 "'transistors, $corner (extracted core)' noenhanced"]"
+    lappend plots "'$data' using 1:2 with points pt 7 ps 1.0 lc rgb '$colour' notitle"
     puts "read the transistor harmonics at $corner"
 }
 
@@ -53,7 +62,7 @@ plot::draw [join [list \
     "set terminal pngcairo size 720,440 font 'sans,10'" \
     "set output '$output'" \
     "set xrange \[0:10.5\]" \
-    "set yrange \[-120:5\]" \
+    "set yrange \[$floor:5\]" \
     "set xlabel 'Frequency (MHz)'" \
     "set ylabel 'Level (dBc)'" \
     "set grid" \
