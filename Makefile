@@ -75,6 +75,7 @@ test: | tools
 	tclsh tests/measure.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 	tclsh tests/logic.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 	tclsh tests/model.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
+	tclsh tests/datasheet.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 
 # Run the whole channel at the typical corner
 # The table is printed even when a row misses, and the target then fails.
@@ -138,6 +139,13 @@ MODEL_THD ?= $(BUILD)/model_thd
 MODEL_SCAN ?= $(BUILD)/model_scan
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# Write the datasheet's tables into doc/tables from a sign-off run (make check) and the two
+# model records; this target is not part of CI
+CORE_RUNS ?= $(BUILD)/signoff/gamux_core/spec
+
+datasheet: | tools
+	tclsh scripts/datasheet_tables.tcl $(RUNS) $(CORE_RUNS) $(MODEL_SCAN) $(MODEL_THD) doc/tables
 
 plots: plots-gain plots-thd plots-scan plots-layout
 
