@@ -637,3 +637,33 @@ Gain-1 model bandwidth at ff_cold
    gain-1 bandwidth at ff_cold is then 51.7 MHz. No other gain or corner has such a dip, so
    their figures are unchanged: at gain 2 the model reads 34.2, 23.9, 34.6 and 46.5 MHz against
    34.4, 24.3, 34.8 and 46.9 MHz on transistors at tt, ss_hot, ss_cold and ff_cold.
+
+Slew rate and tail of a full-scale change
+   The first model had one slew rate, the steepest slope of 1 V steps at gain 2 (28.6 V/us at
+   tt), and its full-scale change at gain 1 settled to 0.1% in 100.7 ns against 191.7 ns on
+   transistors (the change of bench change, tt). The gain-stage deck with the same 2.4 V steps
+   shows why. At gain 1 the output slews at 20.4 V/us from 20% to 80% and starts to move about
+   4 ns after the edge (7 ns at ss_hot). While x slews, zg runs about 40 mV ahead of it, and once
+   x stops this excess decays with 17 ns at tt and 20 ns at ss_hot, which sets most of the
+   0.1% settling. A change of 0.1 V on the channel shows the same tail, with 16 ns. At gains 2 and 4 the buffer
+   limits the output to about 23 V/us, and no tail outlasts 0.1% of the step.
+
+   The model now takes, for each gain and direction, the step over the time from the edge to
+   the end of the line through the 20% and 80% crossings, which covers the late start, and a
+   tail of its own. The tail follows the slew through a lag while the model slews and is left on
+   the output when the slewing ends, so it does not enter the small-signal response or a sine
+   well below the slew rate, and model_agreement is unchanged (0.83% at tt, 1.94% at ss_hot).
+   The tail is fitted as an exponential from 70% of the output's last peak down to 0.03% of the
+   step. Its drive stops where the model's pole pair leaves slewing, about 1/(2 pi f0 q) ahead
+   of the ramp's end. Without that allowance the model's tail came out 35 to 48% short, and the
+   change settled in 178.4 ns at tt and 196.1 ns at ss_hot, against 191.7 and 220.7 ns. With it,
+   the model bench reads 184.5 ns against 191.7 ns at tt (3.75%) and 205.5 ns against 219.3 ns
+   at ss_hot (6.30%). The model's tail also lengthens its small gain-1 steps: the slowest state
+   of ``make model-scan`` at tt is channel 1 at gain 1, 105.3 ns, where the earlier model read
+   86.3 ns for its slowest state. Small steps were not compared with transistors.
+
+Clip levels that follow the time grid
+   The clip fit takes incremental gains between neighbouring time points of the swing ramp. When
+   the gain-stage deck gained its step source, whose breakpoints change the ramp's time grid, the
+   fitted upper clip level at tt moved from 0.134 to 0.145 V below vdd and its knee from 132 to
+   113 mV, on the same circuit. No change was made to the fit.

@@ -85,11 +85,11 @@ The scan sequencer (`rtl/gamux_scan.sv`) is the core-side logic that drives the 
 | run low | Channel and gain hold and the strobe clears; the settle count restarts, so a full hold runs when run returns |
 | settle = 0 | Taken as 1, so a state lasts two clocks |
 
-At 50 MHz with a settle count of 19 each state lasts 400 ns, as in the scan bench. The settling of the channel after a change is at most 86 ns to 0.1% at tt on the model (`make model-scan`), so a settle count of 5 at 50 MHz, which the logic bench derives from the model, leaves margin at tt.
+At 50 MHz with a settle count of 19 each state lasts 400 ns, as in the scan bench. The logic bench derives its settle count from the model at tt: the step from channel 0 to channel 1 at gain 4 settles within 0.5% in 90.9 ns, so it runs with a count of 6 (`signoff sim signoff/gamux.toml logic --corner tt`). To 0.1%, the model's slowest state of the scan takes 105.3 ns at tt (`make model-scan`). A full-scale channel change at gain 1 takes 192 ns at tt and 219 ns at ss_hot on transistors (bench change), more than the 100 ns of the project's row, which `signoff/pending` lists.
 
 ## Channel model
 
-The Verilog-A model (`model/gamux_channel.va`, compiled with OpenVAF by `make model`) stands in for gamux_channel with the same pins. It has the input network (pin capacitances, the mux on-resistance into ym, the capacitance at ym and at y), gain, untrimmed offset and a pole pair for each gain setting, soft clipping with a knee at each rail, slew limiting, the supply current and an ib pin. Channel and gain selection are smooth functions of the pin voltages. Its parameters come from block decks (`benches/model/`) that `scripts/model_params.tcl` runs through signoff's header and cells at the corner in hand; none comes from the channel's own gain-2 response. The model bench then sweeps the model and the transistor channel at gain 2 and prints their disagreement (row model_agreement) and the model's own gain-2 bandwidth (row model_bandwidth_gain2). The logic bench calls the same script at tt.
+The Verilog-A model (`model/gamux_channel.va`, compiled with OpenVAF by `make model`) stands in for gamux_channel with the same pins. It has the input network (pin capacitances, the mux on-resistance into ym, the capacitance at ym and at y), gain, untrimmed offset and a pole pair for each gain setting, soft clipping with a knee at each rail, a slew rate for each gain and direction with the tail that follows a slew, the supply current and an ib pin. Channel and gain selection are smooth functions of the pin voltages. Its parameters come from block decks (`benches/model/`) that `scripts/model_params.tcl` runs through signoff's header and cells at the corner in hand; none comes from the channel's own gain-2 response. The slew rates and tails come from full-scale steps of the gain stage and buffer at each gain, the supply current from the end of an idle transient. The model bench then sweeps the model and the transistor channel at gain 2 and prints their disagreement (row model_agreement) and the model's own gain-2 bandwidth (row model_bandwidth_gain2), and runs the full-scale channel change of bench change on both and prints the error of the model's 0.1% settling (row model_settling_agreement, at most 20%). The logic bench calls the same script at tt.
 
 ## Commands
 
@@ -99,7 +99,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 |---|---|
 | `make check` | The test command: netlists every cell from xschem, draws the core with Magic, compiles the sequencer and the model, runs the measurement tests, runs `signoff run` on every configuration in `signoff/` (gamux and gamux_core), then prints `signoff/pending` and the block-figure table (`build/block_table.md`) |
 | `make channel` | The main job: the whole channel at the typical corner, on the extracted core, scanning all 12 channel and gain states from the sequencer through the level shifters and sweeping the bandwidth at each gain, with a short table of the results. It exits non-zero when a row misses at tt |
-| `make` | Netlists the six leaf cells into `build/xschem/` |
+| `make` | Builds everything that a bench needs: the netlists of the six leaf cells (`build/xschem/`), the drawn cells, the sequencer and the model, as `make netlist layout rtl model` does |
 | `make layout` | Draws gamux_ccii and gamux_rarray from `layout/*.tcl` into `build/layout/` (.mag and GDS) |
 | `make rtl` | Compiles the sequencer for Icarus (`build/rtl/gamux_scan.vvp`) and checks that Yosys maps it |
 | `make model` | Compiles the channel model with OpenVAF (`build/model/gamux_channel.osdi`) |
@@ -107,6 +107,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 | `make test` | The measurement tests alone |
 | `make crossings` | Each block's shortest bench at the crossing corners of `benches/crossings.toml`, once, outside CI |
 | `make model-scan`, `make model-thd` | Records on the model, outside CI: all twelve states with the settling of each (`build/model_scan/`), and 64 periods at 1 MHz, gain 2 and 3.0 V with THD and harmonics (`build/model_thd/`); `CORNER=ss_hot` picks another corner |
+| `make datasheet` | Writes every figure table of the datasheet into `doc/tables/` from a sign-off run (`RUNS`, default `build/signoff/gamux/spec`, and `CORE_RUNS` for gamux_core) and the two model records; it fails when a figure is missing, and is not part of CI |
 | `make plots` | Draws the datasheet's plots into `doc/plots/` from a sign-off run (`RUNS`, default `build/signoff/gamux/spec`), the two model records and the drawn layouts. It needs gnuplot (Debian's gnuplot-nox) and KLayout's Python module (`PYTHON_EXE`), and is not part of CI |
 | `make plots-test` | Tests the plot generators on `tests/cases/plots` |
 
@@ -117,7 +118,7 @@ You need the SKY130 PDK under `PDK_ROOT` (with `PDK=sky130A`), xschem, ngspice, 
 | Folder | Contents |
 |---|---|
 | `xschem/` | The leaf cells as xschem schematics and symbols: gamux_ctrl, gamux_mux4, gamux_ccii, gamux_rarray, gamux_bias, gamux_lshift |
-| `spice/` | The channel above them, hand-written (gamux_channel.spice) |
+| `spice/` | The channel above them, hand-written: gamux_channel.spice includes the decoder and multiplexer (gamux_select.spice), the gain stage, array, buffer and bias (gamux_amp.spice) and the buffer with its MIM (gamux_buffer.spice), which the model's block decks include too |
 | `rtl/` | The scan sequencer in SystemVerilog |
 | `model/` | The Verilog-A channel model |
 | `flow/` | The flow script, its configuration and constraints |
