@@ -69,7 +69,7 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
     real half, s0, s1, g0, g1;
     real w0, w1, w2, w3, wg1, wg2, wg4;
     real gain, vos, omega, q, target, zmax, zmin, zabs, zclip, pin;
-    real rise, fall, limit, rate, saturation, lead, decay, drive;
+    real rise, fall, limit, rate, saturation, lead, decay, drive, shown;
     real c_norm;
 
     // Soft-plus, the smooth form of max(x, 0)
@@ -143,11 +143,14 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
         I(z2) <+ c_norm * ddt(V(z2));
         I(z2) <+ -c_norm * omega * (target - V(z1) - V(z2) / q);
 
-        // Tail, driven only while the output slews
+        // Tail, driven only while the output slews and shown only once the slewing ends
         // The eighth power keeps the drive out of small signals and of a sine well under the
-        // slew rate, so neither the pole pair nor the distortion sees it.
+        // slew rate, so neither the pole pair nor the distortion sees it. The square opens the
+        // output to the tail later than the drive starts, so the output does not step back
+        // while the lag charges.
         saturation = tanh(omega * V(z2) / limit);
         saturation = saturation * saturation;
+        shown = 1 - saturation;
         saturation = saturation * saturation;
         saturation = saturation * saturation;
         I(z3) <+ c_norm * decay * ddt(V(z3));
@@ -157,7 +160,7 @@ module gamux_channel(in0, in1, in2, in3, out, sel0, sel1, gain0, gain1, vcm, ib,
         // Swing, clipped smoothly at both rails
         zmax = V(vdd) - clip_high;
         zmin = V(vss) + clip_low;
-        zabs = V(vcm) + V(z1) + V(z3) - drive;
+        zabs = V(vcm) + V(z1) + (V(z3) - drive) * shown;
         zclip = zabs - softplus(zabs - zmax, knee_high) + softplus(zmin - zabs, knee_low);
 
         // Output
