@@ -35,9 +35,9 @@ set plots [list "'$model_data' [from_floor {($1/1e6)} #1f4e9c 2 "sprintf('model,
 
 # Take harmonics 2 to 5 of the transistor bench over its last four periods
 foreach corner {tt ss_hot} colour {"#2a8a3e" "#b5301f"} offset {-0.12 0.12} {
-    # The thd row runs at 3.0 V, which names its folders CORNER_vdd_3.0
-    set folders [glob -nocomplain -types d [file join $runs thd $corner] [file join $runs thd ${corner}_vdd_*]]
-    set path [file join [lindex [lsort $folders] 0] thd.txt]
+    # Take the run at 3.0 V, CORNER_vdd_3.0, because the bench also runs at the corner's own
+    # supply for a block figure
+    set path [file join $runs thd ${corner}_vdd_3.0 thd.txt]
     plot::need $path "thd run at $corner under [file join $runs thd]"
     if {[catch {
         set rows [measure::table $path 4]
