@@ -191,7 +191,8 @@ Cases from the review of the revised plan
      - Faults after the array is drawn: a patch to a drawn cell's schematic changes nothing that
        ngspice runs.
      - Makes the planned faults impossible
-     - The unit-B slip is the array's gb port on the gcd net in spice/gamux_channel.spice.
+     - The unit-B slip is the array's gb port on the gcd net in spice/gamux_amp.spice, which the
+       channel netlist includes.
      - The fault entry in signoff/gamux.toml fails scan_typical; a manual run of the scan bench at
        tt on a patched copy of the tree read 4 wrong states on the extracted core. The layout fault
        (no deep n-well under the floating NMOS) has its entry in signoff/gamux_core.toml and fails
