@@ -9,8 +9,10 @@ TOOLS := xschem ngspice tclsh magic openvaf signoff iverilog vvp yosys
 BUILD := build
 XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlist layout rtl flow model tools test channel check table crossings model-scan model-thd offset-budget plots plots-gain plots-thd plots-scan plots-layout plots-test clean
-all: netlist
+.PHONY: all netlist layout rtl flow model tools test channel check table crossings model-scan model-thd offset-budget datasheet plots plots-gain plots-thd plots-scan plots-layout plots-test clean
+
+# Build everything that a bench needs: netlists, drawn cells, the sequencer and the model
+all: netlist layout rtl model
 
 # Check the kit and the tools
 tools:
@@ -74,6 +76,7 @@ test: | tools
 	tclsh tests/logic.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 	tclsh tests/model.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 	tclsh tests/offset_budget.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
+	tclsh tests/datasheet.test.tcl -tmpdir $(CURDIR)/$(BUILD)/tests
 
 # Run the whole channel at the typical corner
 # The table is printed even when a row misses, and the target then fails.
@@ -88,7 +91,7 @@ channel: netlist layout rtl
 	exit $$status
 
 # Sign off every configuration, then list what is open
-check: netlist layout rtl model test
+check: all test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -148,6 +151,13 @@ MODEL_THD ?= $(BUILD)/model_thd
 MODEL_SCAN ?= $(BUILD)/model_scan
 PYTHON_EXE ?= python3
 LAYERS = $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# Write the datasheet's tables into doc/tables from a sign-off run (make check) and the two
+# model records; this target is not part of CI
+CORE_RUNS ?= $(BUILD)/signoff/gamux_core/spec
+
+datasheet: | tools
+	tclsh scripts/datasheet_tables.tcl $(RUNS) $(CORE_RUNS) $(MODEL_SCAN) $(MODEL_THD) doc/tables
 
 plots: plots-gain plots-thd plots-scan plots-layout
 
