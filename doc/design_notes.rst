@@ -667,3 +667,14 @@ Clip levels that follow the time grid
    the gain-stage deck gained its step source, whose breakpoints change the ramp's time grid, the
    fitted upper clip level at tt moved from 0.134 to 0.145 V below vdd and its knee from 132 to
    113 mV, on the same circuit. No change was made to the fit.
+
+Full-scale steps under the model fault
+   With the buffer's bias mirror at a quarter of its ratio (the planted model fault), the output
+   slews at about 5 V/us and is still moving when each 400 ns step of the gain-stage deck ends,
+   and the full-scale change of the model bench does not settle either. The first cut of the
+   step fit then stopped the parameter script, so the model bench gave no figure at all, which is
+   no catch for the fault. An output that has not settled by the end of its step now has its
+   slew rate read against the expected step (2.4 V times the measured gain over the gain) and no
+   tail, and a change that does not settle leaves only the settling row unmeasured. On a patched
+   copy of the tree the model bench then read 13.9 MHz at tt and 14.8 MHz at ss_cold for the
+   model's gain-2 bandwidth (limit 20 MHz), with model_settling_agreement not measured.

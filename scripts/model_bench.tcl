@@ -120,8 +120,15 @@ proc main {} {
     measure::emit bw_g2_error_pct [modelfit::error_pct $model(2) $transistor]
 
     # Compare the settling of the full-scale change, the slower direction of each
-    foreach circuit {model transistor} {
-        set settle($circuit) [change_settling [file join $folder change_$circuit] $circuit]
+    # A change that does not settle prints no settling figures, so that row fails as unmeasured
+    # while the bandwidth rows above still stand, as a planted fault in the buffer needs.
+    if {[catch {
+        foreach circuit {model transistor} {
+            set settle($circuit) [change_settling [file join $folder change_$circuit] $circuit]
+        }
+    } message]} {
+        puts "no settling figures: $message"
+        return
     }
     measure::emit settle_model_ns $settle(model)
     measure::emit settle_transistor_ns $settle(transistor)

@@ -186,8 +186,11 @@ proc modelfit::slope_level {slopes levels middle direction value} {
 # ramp's end, where its pole pair leaves slewing. The lead, in s, is the excess over the ramp
 # per unit of slew rate that such a tail needs, so that what is left of it at the ramp's end
 # is the fitted exponential there.
-# Returns the slew rate, the lead and the decay time constant, both 0 without a tail.
-proc modelfit::large_step {times values edge stop fade {window 20e-9} {band 1e-3} {floor 3e-4}} {
+# An output that still moves by more than floor over the last window has not settled. Its
+# ramp is then drawn against the expected size of the step, and it has no tail.
+# Returns the slew rate, the lead, the decay time constant (both 0 without a tail) and 1 for a
+# settled output, 0 for one that was not.
+proc modelfit::large_step {times values edge stop fade expected {window 20e-9} {band 1e-3} {floor 3e-4}} {
     measure::rising $times
     if {[llength $values] != [llength $times]} {
         error "[llength $times] times but [llength $values] values"
@@ -201,15 +204,30 @@ proc modelfit::large_step {times values edge stop fade {window 20e-9} {band 1e-3
     }
     set sign [expr {$step > 0 ? 1.0 : -1.0}]
 
+    # Judge the settling over the last window
+    lassign [measure::extremes $times $values [expr {$stop - $window}] $stop] low high
+    set settled [expr {$high - $low <= $floor * $size}]
+    if {!$settled} {
+        if {!($expected > $size)} {
+            error "the output has not settled by $stop s, and the expected step of $expected V\
+                is no larger than the [format %.4g $size] V it has made"
+        }
+        set size $expected
+        set step [expr {$sign * $size}]
+        set final [expr {$before + $step}]
+    }
+
     # Draw the ramp through the 20% and 80% crossings
     set t20 [measure::cross $times $values [expr {$before + 0.2 * $step}] either $edge]
-    set t80 [measure::cross $times $values [expr {$before + 0.8 * $step}] either $t20]
-    if {$t80 > $stop} {
+    if {[catch {measure::cross $times $values [expr {$before + 0.8 * $step}] either $t20} t80] || $t80 > $stop} {
         error "the step does not reach 80% before $stop s"
     }
     set end [expr {$t20 + 0.8 * ($t80 - $t20) / 0.6}]
     set ramp [expr {$end - $edge}]
     set slew [expr {$size / $ramp}]
+    if {!$settled} {
+        return [list $slew 0.0 0.0 0]
+    }
 
     # Take the residual from the ramp's end, as a fraction of the step towards its direction
     set first [measure::index_at $times $end]
@@ -229,7 +247,7 @@ proc modelfit::large_step {times values edge stop fade {window 20e-9} {band 1e-3
         error "the output does not settle within [expr {100.0 * $floor}]% of its step by $stop s"
     }
     if {$settled == 0} {
-        return [list $slew 0.0 0.0]
+        return [list $slew 0.0 0.0 1]
     }
     set peak [expr {$settled - 1}]
     set side [expr {[lindex $residuals $peak] > 0}]
@@ -240,7 +258,7 @@ proc modelfit::large_step {times values edge stop fade {window 20e-9} {band 1e-3
     }
     set height [expr {abs([lindex $residuals $peak])}]
     if {$height < $band} {
-        return [list $slew 0.0 0.0]
+        return [list $slew 0.0 0.0 1]
     }
 
     # Fit the exponential from 70% of the peak to the floor
@@ -266,7 +284,7 @@ proc modelfit::large_step {times values edge stop fade {window 20e-9} {band 1e-3
     }
     set drive [expr {$ramp - $fade}]
     set lead [expr {$excess * exp($fade / $decay) / ($slew * (1.0 - exp(-$drive / $decay)))}]
-    return [list $slew $lead $decay]
+    return [list $slew $lead $decay 1]
 }
 
 # Magnitude of an error in percent of a reference

@@ -170,9 +170,13 @@ proc modelparams::main {folder} {
         set times [measure::column $rows 0]
         set output [measure::column $rows 1]
         set fade [expr {1.0 / (2.0 * acos(-1) * [dict get $params f0_g$gain] * [dict get $params q_g$gain])}]
+        set expected [expr {2.4 * [dict get $params gain_g$gain] / $gain}]
         set decays {}
         foreach direction {rise fall} edge {20e-9 420e-9} stop {420e-9 820e-9} {
-            lassign [modelfit::large_step $times $output $edge $stop $fade] slew lead decay
+            lassign [modelfit::large_step $times $output $edge $stop $fade $expected] slew lead decay settled
+            if {!$settled} {
+                puts "the $direction at gain $gain has not settled by [expr {round($stop * 1e9)}] ns, so its slew rate is read against the expected step of [format %.3f $expected] V and it has no tail"
+            }
             dict set params slew_${direction}_g$gain $slew
             dict set params lead_${direction}_g$gain $lead
             if {$decay > 0} {

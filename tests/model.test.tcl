@@ -219,41 +219,49 @@ proc full_step {step slew delay amplitude decay} {
 }
 
 test large-step-rise {a rise at 20 V/us after 5 ns, with a 60 mV tail of 17 ns} -body {
-    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.06 17e-9] 20e-9 420e-9 6e-9
-} -match nearlist -result {19.2e6 0.02e6 4.452e-9 0.02e-9 17e-9 0.05e-9}
+    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.06 17e-9] 20e-9 420e-9 6e-9 2.4
+} -match nearlist -result {19.2e6 0.02e6 4.452e-9 0.02e-9 17e-9 0.05e-9 1 0}
 
 test large-step-fall {a fall at 18 V/us after 5 ns, with a 100 mV tail of 20 ns below its level} -body {
-    modelfit::large_step {*}[full_step -2.4 18e6 5e-9 0.1 20e-9] 20e-9 420e-9 6e-9
-} -match nearlist -result {17.349e6 0.02e6 7.791e-9 0.03e-9 20e-9 0.05e-9}
+    modelfit::large_step {*}[full_step -2.4 18e6 5e-9 0.1 20e-9] 20e-9 420e-9 6e-9 2.4
+} -match nearlist -result {17.349e6 0.02e6 7.791e-9 0.03e-9 20e-9 0.05e-9 1 0}
 
 test large-step-undershoot {a tail that approaches from short of the level gives a negative lead} -body {
-    lindex [modelfit::large_step {*}[full_step 2.4 20e6 5e-9 -0.06 17e-9] 20e-9 420e-9 6e-9] 1
+    lindex [modelfit::large_step {*}[full_step 2.4 20e6 5e-9 -0.06 17e-9] 20e-9 420e-9 6e-9 2.4] 1
 } -match near -result {-4.452e-9 0.02e-9}
 
 test large-step-no-tail {a tail that peaks at 0.05% of the step is none} -body {
-    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.0012 17e-9] 20e-9 420e-9 6e-9
-} -match nearlist -result {19.2e6 0.02e6 0 0 0 0}
+    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.0012 17e-9] 20e-9 420e-9 6e-9 2.4
+} -match nearlist -result {19.2e6 0.02e6 0 0 0 0 1 0}
 
-test large-step-unsettled {an output that moves by 1% in the last 5 ns fails} -body {
+test large-step-slow {a ramp at 5 V/us still slewing at the stop is read against the expected step} -body {
+    modelfit::large_step {*}[full_step 2.4 5e6 5e-9 0.06 17e-9] 20e-9 420e-9 6e-9 2.4
+} -match nearlist -result {4.948e6 0.005e6 0 0 0 0 0 0}
+
+test large-step-short {a ramp at 4 V/us that is short of 80% at the stop fails} -body {
+    modelfit::large_step {*}[full_step 2.4 4e6 5e-9 0.06 17e-9] 20e-9 420e-9 6e-9 2.4
+} -returnCodes error -match glob -result {*does not reach 80%*}
+
+test large-step-unsettled {an output that moves by 1% in the last 5 ns, past its expected step, fails} -body {
     lassign [full_step 2.4 20e6 5e-9 0.06 17e-9] times values
     for {set k 2075} {$k <= 2100} {incr k} {
         lset values $k [expr {[lindex $values $k] + 0.024}]
     }
-    modelfit::large_step $times $values 20e-9 420e-9 6e-9
-} -returnCodes error -match glob -result {*does not settle within*}
+    modelfit::large_step $times $values 20e-9 420e-9 6e-9 2.4
+} -returnCodes error -match glob -result {*has not settled by*}
 
 test large-step-flat {a record with no step fails} -body {
-    modelfit::large_step {0 1e-9 2e-9 3e-9 4e-9} {1 1 1 1 1} 2e-9 4e-9 1e-9 1e-9
+    modelfit::large_step {0 1e-9 2e-9 3e-9 4e-9} {1 1 1 1 1} 2e-9 4e-9 1e-9 2.4 1e-9
 } -returnCodes error -match glob -result {no step after*}
 
 test large-step-garbled {a non-number in the record fails} -body {
     lassign [full_step 2.4 20e6 5e-9 0.06 17e-9] times values
     lset values 1000 abc
-    modelfit::large_step $times $values 20e-9 420e-9 6e-9
+    modelfit::large_step $times $values 20e-9 420e-9 6e-9 2.4
 } -returnCodes error -match glob -result {*}
 
 test large-step-fade {a fade longer than the ramp fails} -body {
-    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.06 17e-9] 20e-9 420e-9 200e-9
+    modelfit::large_step {*}[full_step 2.4 20e6 5e-9 0.06 17e-9] 20e-9 420e-9 200e-9 2.4
 } -returnCodes error -match glob -result {*does not lie within the ramp*}
 
 # Bandwidth error
