@@ -186,8 +186,9 @@ proc modelfit::slope_level {slopes levels middle direction value} {
 # ramp's end, where its pole pair leaves slewing. The lead, in s, is the excess over the ramp
 # per unit of slew rate that such a tail needs, so that what is left of it at the ramp's end
 # is the fitted exponential there.
-# An output that still moves by more than floor over the last window has not settled. Its
-# ramp is then drawn against the expected size of the step, and it has no tail.
+# An output that still moves by more than floor over the last window has not settled, whether
+# it is still slewing or rings about its level (a starved buffer at ff_cold does). Its ramp is
+# then drawn against the expected size of the step, and it has no tail.
 # Returns the slew rate, the lead, the decay time constant (both 0 without a tail) and 1 for a
 # settled output, 0 for one that was not.
 proc modelfit::large_step {times values edge stop fade expected {window 20e-9} {band 1e-3} {floor 3e-4}} {
@@ -208,10 +209,6 @@ proc modelfit::large_step {times values edge stop fade expected {window 20e-9} {
     lassign [measure::extremes $times $values [expr {$stop - $window}] $stop] low high
     set settled [expr {$high - $low <= $floor * $size}]
     if {!$settled} {
-        if {!($expected > $size)} {
-            error "the output has not settled by $stop s, and the expected step of $expected V\
-                is no larger than the [format %.4g $size] V it has made"
-        }
         set size $expected
         set step [expr {$sign * $size}]
         set final [expr {$before + $step}]

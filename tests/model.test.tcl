@@ -242,13 +242,14 @@ test large-step-short {a ramp at 4 V/us that is short of 80% at the stop fails} 
     modelfit::large_step {*}[full_step 2.4 4e6 5e-9 0.06 17e-9] 20e-9 420e-9 6e-9 2.4
 } -returnCodes error -match glob -result {*does not reach 80%*}
 
-test large-step-unsettled {an output that moves by 1% in the last 5 ns, past its expected step, fails} -body {
+test large-step-unsettled {an output that moves by 1% in the last 5 ns, past its expected step, is read against that step with no tail} -body {
     lassign [full_step 2.4 20e6 5e-9 0.06 17e-9] times values
     for {set k 2075} {$k <= 2100} {incr k} {
         lset values $k [expr {[lindex $values $k] + 0.024}]
     }
-    modelfit::large_step $times $values 20e-9 420e-9 6e-9 2.4
-} -returnCodes error -match glob -result {*has not settled by*}
+    set fit [modelfit::large_step $times $values 20e-9 420e-9 6e-9 2.4]
+    list [expr {abs([lindex $fit 0] - 19.2e6) < 0.5e6}] [lrange $fit 1 3]
+} -result {1 {0.0 0.0 0}}
 
 test large-step-flat {a record with no step fails} -body {
     modelfit::large_step {0 1e-9 2e-9 3e-9 4e-9} {1 1 1 1 1} 2e-9 4e-9 1e-9 2.4 1e-9

@@ -37,6 +37,13 @@ The figures below come from the sign-off run of `.ci/run` (`make check`) on a cl
 | Least break-before-make gap in the scan | above 0 ns | 1.12 ns | 0.77 ns (ff_cold) | met | extracted, bench scan |
 | Model against transistors, gain-2 bandwidth | at most 10% | 0.83% | 1.94% (ss_hot) | met | model and extracted, bench model |
 | Model's own gain-2 bandwidth (project row) | at least 20 MHz | 32.2 MHz | 22.5 MHz (ss_hot) | met | model, bench model |
+| Model against transistors, 0.1% settling of a full-scale channel change (project row) | at most 20% | 3.7% | 6.3% (ss_hot) | met | model and extracted, bench model |
+| Least bandwidth with the input anywhere from vcm - 0.9 V to vcm + 0.9 V over the gain (project row) | at least 20 MHz | 20.2 MHz | 14.4 MHz (ss_hot, gain 1, vcm - 0.9 V) | open | extracted, bench window |
+| Full-scale channel change at gain 1, settling to 0.1% (project row) | at most 100 ns | 192 ns | 219 ns (ss_hot) | open | extracted, bench change |
+| Supply current target (stretch) | at most 3.0 mA | 1.29 mA | tt only | met | extracted, bench idd |
+| Input noise at gain 4, 1 MHz (stretch) | at most 30 nV/rtHz | 61.3 nV/rtHz | tt only | missed | extracted, bench noise |
+| Handover share of the gain-2 error, 3-sigma over 30 samples (stretch) | within 0.9% | -1.90% to +1.56% | tt only | missed | extracted, bench offset |
+| Gain-1 slope error clear of the handover, 3-sigma over 30 samples (stretch) | within 0.9% | -2.10% to +2.04% | tt only | missed | extracted, bench offset |
 | Sequencer bench against the model, misses | 0 | 0 | tt only | met | model, bench logic |
 | Unknown outputs after reset | 0 | 0 | tt only | met | Icarus, bench logic |
 | Flow: routing violations | 0 | 0 | no corner | met | OpenROAD, bench flow |
