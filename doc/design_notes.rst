@@ -837,3 +837,11 @@ Full-scale steps under the model fault
    tail, and a change that does not settle leaves only the settling row unmeasured. On a patched
    copy of the tree the model bench then read 13.9 MHz at tt and 14.8 MHz at ss_cold for the
    model's gain-2 bandwidth (limit 20 MHz), with model_settling_agreement not measured.
+
+Model fault voided at ff_cold
+   The first sign-off run with the model's slew fit (clean clone of 6052e36) did not catch the
+   planted buffer-bias fault: at ff_cold the starved buffer rings about its level at the end of
+   the gain-1 step, so the output had not settled by 420 ns although it had made more than the
+   expected 2.4 V, and the fit stopped with an error. The model bench then gave no figure at
+   that corner, which is no catch. An unsettled step is now read against its expected size
+   whether it falls short of it or rings past it, and has no tail.
