@@ -13,7 +13,7 @@ GAMUX is one channel of a 3.3 V data-acquisition front end on SKY130 g5v0d10v5 d
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 6fb840e, which took 12 minutes 31 seconds of wall time on an 8-core machine with an empty HOME and exited 0: gamux SIGNOFF OPEN, with only the mismatch row of `signoff/pending` failing, every planted fault caught (three in gamux, one in gamux_core), and gamux_core SIGNOFF PASS. The channel rows are on the extracted core: gamux_ccii and gamux_rarray are simulated from their drawn layouts (capacitance only), the multiplexer, the decoder, the bias block and the level shifters from their schematics. The model rows compare the Verilog-A model, whose parameters come from block decks on the same cells, with that transistor channel. The worst corner is named. Rows that are not met are listed, with their reasons, in `signoff/pending`. signoff's own tables say "on the schematic" for every row whose bench holds a cell simulated from its schematic, which every channel bench does.
+The figures below come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 1b6d9f7, which took 31 minutes 30 seconds of wall time on an 8-core machine with an empty HOME and exited 0: gamux SIGNOFF OPEN, with only the mismatch, window-bandwidth and channel-change rows of `signoff/pending` failing, every planted fault caught (three in gamux, one in gamux_core), and gamux_core SIGNOFF PASS. The datasheet's tables in `doc/tables/` were written from that run by `make datasheet`. The channel rows are on the extracted core: gamux_ccii and gamux_rarray are simulated from their drawn layouts (capacitance only), the multiplexer, the decoder, the bias block and the level shifters from their schematics. The model rows compare the Verilog-A model, whose parameters come from block decks on the same cells, with that transistor channel. The worst corner is named. Rows that are not met are listed, with their reasons, in `signoff/pending`. signoff's own tables say "on the schematic" for every row whose bench holds a cell simulated from its schematic, which every channel bench does.
 
 | Row | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
