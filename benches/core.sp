@@ -1,4 +1,5 @@
 * GAMUX core: X-loop margin of the gain conveyor with the resistor array
+.include spice/gamux_buffer.spice
 
 * Supplies and reference
 vsupply vdd 0 {vdd}
@@ -29,8 +30,7 @@ xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 
 * Output buffer on zg, compensated and loaded as in the channel
 iibb vdd ibb 15u
-xbuffer zg out out out ccb ibb vdd 0 gamux_ccii
-xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xbuffer zg out ibb vdd 0 gamux_buffer
 rload out vcm 10k
 cload out vcm 2p
 

@@ -1,4 +1,5 @@
 * gamux_ccii stab: X-node loop gain by Tian's two injections
+.include spice/gamux_buffer.spice
 
 * Supplies and reference
 vsupply vdd 0 {vdd}
@@ -46,8 +47,7 @@ xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 
 * Output buffer on zg, loaded and compensated as in the channel
 iibb vdd ibb 15u
-xbuffer zg out out out ccb ibb vdd 0 gamux_ccii
-xccb ccb out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xbuffer zg out ibb vdd 0 gamux_buffer
 rload out vcm 10k
 cload out vcm 2p
 
@@ -57,7 +57,7 @@ rbsource bs by 10k
 cbsource by 0 0.3p
 iibo vdd ibo 15u
 xbuf by bout bxs bout ccbo ibo vdd 0 gamux_ccii
-xccbo ccbo bout sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xccbo ccbo bout sky130_fd_pr__cap_mim_m3_1 W={buffer_cc_side} L={buffer_cc_side} MF=1 m=1
 vbprobe bout bxs dc 0 ac 0
 ibprobe 0 bout dc 0 ac 0
 rbload bout vcmb 10k

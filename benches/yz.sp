@@ -1,4 +1,5 @@
 * GAMUX yz: Y to Z response per gain with the buffer as load
+.include spice/gamux_buffer.spice
 .param gain0=0 gain1=0 drive=1 inject=0
 vsupply vdd 0 {vdd}
 vreference reference 0 {vdd/2}
@@ -14,8 +15,7 @@ vgcd_b gcd_b 0 {(1 - gain1)*vdd}
 
 xgain y x x zg cc_gain ib_gain vdd 0 gamux_ccii
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
-xbuffer zg out out out cc_buf ib_buf vdd 0 gamux_ccii
-xcc_buf cc_buf out sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+xbuffer zg out ib_buf vdd 0 gamux_buffer
 rload out vcm 10k
 cload out vcm 2p
 
