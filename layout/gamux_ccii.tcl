@@ -16,7 +16,7 @@ set devices {
     MNBCP  n     4     2    1  vcp    ib     vss   vss
     MNBCS  n     2     2    1  vcasp  ib     vss   vss
     MNKA   n     0.42  2    1  swn    ib     vss   vss
-    MNTL   n     5     2    1  tn     ib     vss   vss
+    MNTL   n     7.5   2    1  tn     ib     vss   vss
     MNCS   n     1     4    1  vcasn  vcasn  vss   vss
     MNRC   n     18.4  0.75 1  nr     vcn    nrc   vss
     MNR1   n     17.25 1    1  nrc    nr     vss   vss
@@ -51,7 +51,7 @@ set devices {
     MPCPB  p     2.6   0.5  1  cpa    vcp    vdd   vdd
     MPCPT  p     16    0.5  2  vcp    vcp    cpa   vdd
     MPCS   p     2     4    1  vcasp  vcasp  vdd   vdd
-    MPTL   p     20    2    2  tp     vbp    vdd   vdd
+    MPTL   p     30    2    2  tp     vbp    vdd   vdd
     MPKA   p     1.6   2    1  swp    vbp    vdd   vdd
     MPSWD  p     20    2    2  swn    swn    vdd   vdd
     MPSWM  p     20    2    2  tp     swn    vdd   vdd
@@ -78,10 +78,10 @@ set devices {
     MPZ    p     480   1    24 pz     gp     vdd   vdd
     RSW1   r     0.35  27   2  vsw    -      va    vss
     RSW2   r     0.35  27   2  vb     -      vsw   vss
-    RCP    r     0.35  2.7  1  cc     -      cpr   vss
-    RCN    r     0.35  2.7  1  fn2    -      cnr   vss
-    CCP    c     16.5  16.5   1  x      -      cpr   -
-    CCN    c     16.5  16.5   1  x      -      cnr   -
+    RCP    r     0.35  2.16 1  cc     -      cpr   vss
+    RCN    r     0.35  2.16 1  fn2    -      cnr   vss
+    CCP    c     18.45 18.45  1  x      -      cpr   -
+    CCN    c     18.45 18.45  1  x      -      cnr   -
 }
 
 # Rows, bottom to top

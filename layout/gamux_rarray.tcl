@@ -2,9 +2,9 @@
 
 # Sides of the MIM capacitors in um, the same as in xschem/gamux_rarray.sch: CG at z for gain 1,
 # CG2 at z for gains 1 and 2, and CX4 at x for gain 4
-set cap_side 22.2
-set cap2_side 12.5
-set cap4_side 21
+set cap_side 23.5
+set cap2_side 15.25
+set cap4_side 23
 
 # Set the box and paint a rectangle, corners in um
 proc area {x1 y1 x2 y2} {

@@ -238,7 +238,7 @@ C {lab_pin.sym} 1140 1820 0 1 {name=l92 lab=vss}
 T {MNCS W/L 1/4 nf 1} 990 1870 0 0 0.25 0.25 {}
 T {long diode, MNS1 and MNS2 keep 0.45 V} 990 1892 0 0 0.2 0.2 {}
 T {Input pairs} 1620 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MPTL L=2 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 0 0 0 {name=MPTL L=2 W=30 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -246,8 +246,8 @@ C {lab_pin.sym} 1660 0 0 0 {name=l93 lab=vbp}
 C {lab_pin.sym} 1700 -30 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 1700 30 0 1 {name=l95 lab=tp}
 C {lab_pin.sym} 1700 0 0 1 {name=l96 lab=vdd}
-T {MPTL W/L 20/2 nf 2} 1550 50 0 0 0.25 0.25 {}
-T {12 uA tail} 1550 72 0 0 0.2 0.2 {}
+T {MPTL W/L 30/2 nf 2} 1550 50 0 0 0.25 0.25 {}
+T {19 uA tail, sets f_u with CCP and CCN} 1550 72 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 260 0 0 {name=MPI1 L=1 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 1700 1070 0 1 {name=l111 lab=tn}
 C {lab_pin.sym} 1700 1040 0 1 {name=l112 lab=vss}
 T {MNI2 W/L 32/1 nf 4} 1550 1090 0 0 0.25 0.25 {}
 T {matched to MNI1} 1550 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 1300 0 0 {name=MNTL L=2 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 1300 0 0 {name=MNTL L=2 W=7.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -296,8 +296,8 @@ C {lab_pin.sym} 1660 1300 0 0 {name=l113 lab=ib}
 C {lab_pin.sym} 1700 1270 0 1 {name=l114 lab=tn}
 C {lab_pin.sym} 1700 1330 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1700 1300 0 1 {name=l116 lab=vss}
-T {MNTL W/L 5/2 nf 1} 1550 1350 0 0 0.25 0.25 {}
-T {12 uA tail} 1550 1372 0 0 0.2 0.2 {}
+T {MNTL W/L 7.5/2 nf 1} 1550 1350 0 0 0.25 0.25 {}
+T {19 uA tail, sets f_u with CCP and CCN} 1550 1372 0 0 0.2 0.2 {}
 T {Constant-gm tail switches} 2180 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 0 0 0 {name=MPSW L=1 W=64 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -654,16 +654,16 @@ C {lab_pin.sym} 3940 810 0 1 {name=l261 lab=vss}
 C {lab_pin.sym} 3940 780 0 1 {name=l262 lab=vss}
 T {MNX W/L 200/1 nf 20} 3790 830 0 0 0.25 0.25 {}
 T {X main, long L for copy accuracy} 3790 852 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1040 0 0 {name=CCP model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1040 0 0 {name=CCP model=cap_mim_m3_1 W=18.45 L=18.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 1010 0 1 {name=l263 lab=x}
 C {lab_pin.sym} 3920 1070 0 1 {name=l264 lab=cpr}
-T {CCP MIM 16.5 x 16.5 um} 3790 1090 0 0 0.25 0.25 {}
-T {0.55 pF, with RCP into the P fold} 3790 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1300 0 0 {name=CCN model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+T {CCP MIM 18.45 x 18.45 um} 3790 1090 0 0 0.25 0.25 {}
+T {0.69 pF, with RCP into the P fold} 3790 1112 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 1300 0 0 {name=CCN model=cap_mim_m3_1 W=18.45 L=18.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 1270 0 1 {name=l265 lab=x}
 C {lab_pin.sym} 3920 1330 0 1 {name=l266 lab=cnr}
-T {CCN MIM 16.5 x 16.5 um} 3790 1350 0 0 0.25 0.25 {}
-T {0.55 pF, with RCN into the N fold} 3790 1372 0 0 0.2 0.2 {}
+T {CCN MIM 18.45 x 18.45 um} 3790 1350 0 0 0.25 0.25 {}
+T {0.69 pF, with RCN into the N fold} 3790 1372 0 0 0.2 0.2 {}
 T {Z copy} 4420 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4480 0 0 0 {name=MPZ L=1 W=480 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -713,15 +713,15 @@ C {iopin.sym} -700 160 0 0 {name=p904 lab=cc}
 C {iopin.sym} -700 200 0 0 {name=p905 lab=ib}
 C {iopin.sym} -700 240 0 0 {name=p906 lab=vdd}
 C {iopin.sym} -700 280 0 0 {name=p907 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4180 1040 0 0 {name=RCP L=2.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4180 1040 0 0 {name=RCP L=2.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4180 1010 0 1 {name=l283 lab=cpr}
 C {lab_pin.sym} 4180 1070 0 1 {name=l284 lab=cc}
 C {lab_pin.sym} 4160 1040 0 0 {name=l285 lab=vss}
-T {RCP res_high_po_0p35 L 2.7 um} 4050 1090 0 0 0.25 0.25 {}
-T {3 kohm, LHP zero near f_u for the margin} 4050 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4180 1300 0 0 {name=RCN L=2.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RCP res_high_po_0p35 L 2.16 um} 4050 1090 0 0 0.25 0.25 {}
+T {3.1 kohm, LHP zero near f_u for the margin} 4050 1112 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4180 1300 0 0 {name=RCN L=2.16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4180 1270 0 1 {name=l286 lab=cnr}
 C {lab_pin.sym} 4180 1330 0 1 {name=l287 lab=fn2}
 C {lab_pin.sym} 4160 1300 0 0 {name=l288 lab=vss}
-T {RCN res_high_po_0p35 L 2.7 um} 4050 1350 0 0 0.25 0.25 {}
-T {3 kohm, as RCP} 4050 1372 0 0 0.2 0.2 {}
+T {RCN res_high_po_0p35 L 2.16 um} 4050 1350 0 0 0.25 0.25 {}
+T {3.1 kohm, as RCP} 4050 1372 0 0 0.2 0.2 {}

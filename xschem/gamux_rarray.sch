@@ -270,7 +270,7 @@ well junctions carry no device here,
 because Magic extracts none from the
 layout; their capacitance comes with the
 extracted netlist.} 1080 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CG model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l117 lab=z}
 C {lab_pin.sym} 2600 30 0 1 {name=l118 lab=bot_g1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 160 0 0 {name=MG L=0.5 W=14 nf=2 mult=1
@@ -282,17 +282,17 @@ C {lab_pin.sym} 2560 160 0 0 {name=l120 lab=gb_b}
 C {lab_pin.sym} 2600 190 0 1 {name=l121 lab=vcm}
 C {lab_pin.sym} 2600 160 0 1 {name=l122 lab=vss}
 T {Gain-1 capacitor, CG's side (W = L) is the
-value to retune: 22.2 um (about 1 pF), with
+value to retune: 23.5 um (about 1.1 pF), with
 CG2, sets R_Z C_Z to R_X C_X at gain 1 on the
-extracted core: 22.4 MHz at ss_hot against a
-ratio of 0.81 at ff_cold (bench ac).
+extracted core: 21.1 MHz at ss_hot and 3.6 V
+against a ratio of 0.80 at ff, 3.0 V, 125 C (bench ac).
 The layout script draws the same side. MG 14/0.5, two
 fingers on one drain: 0.5 kohm at tt,
 0.9 kohm at ss_hot, and about 7 fF on z
 when off. Its source is vcm, so the
 floating plate swings about vcm at gains
 2 and 4 and never forward-biases.} 2500 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=CX4 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l123 lab=x}
 C {lab_pin.sym} 2900 30 0 1 {name=l124 lab=bot_g4}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2880 160 0 0 {name=MG4 L=0.5 W=14 nf=2 mult=1
@@ -306,10 +306,11 @@ C {lab_pin.sym} 2900 160 0 1 {name=l128 lab=vss}
 T {Gain-4 capacitor at x, switched in by gcd.
 With it R_X C_X equals R_Z C_Z at gain 4,
 so the Z pole is cancelled by the zero of
-the X current, as CG does at gain 1. Retune
-its side (W = L) with the layout script's
-cap4_side. MG4 as MG.} 2800 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CG2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+the X current, as CG does at gain 1. At 23 um
+it also lifts gain 4 where the X loop is slow
+(125 C). Retune its side (W = L) with the
+layout script's cap4_side. MG4 as MG.} 2800 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CG2 model=cap_mim_m3_1 W=15.25 L=15.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 1 {name=l129 lab=z}
 C {lab_pin.sym} 3200 30 0 1 {name=l130 lab=bot_g2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3180 160 0 0 {name=MG2 L=0.5 W=14 nf=2 mult=1
@@ -321,7 +322,7 @@ C {lab_pin.sym} 3160 160 0 0 {name=l132 lab=gcd_b}
 C {lab_pin.sym} 3200 190 0 1 {name=l133 lab=vcm}
 C {lab_pin.sym} 3200 160 0 1 {name=l134 lab=vss}
 T {Capacitor at z for gains 1 and 2, switched
-by gcd_b. At 12.5 um it holds Y to Z at gain 2
-within 0.84 dB up to 20 MHz (bench yz); CG
+by gcd_b. At 15.25 um it holds Y to Z at gain 2
+within 0.78 dB up to 20 MHz (bench yz); CG
 adds the rest at gain 1. Retune
 with the layout script's cap2_side. MG2 as MG.} 3100 -330 0 0 0.25 0.25 {}
