@@ -133,6 +133,39 @@ proc sheet::values {report row corner} {
     return $found
 }
 
+# Place of a crossing row, such as "ff_cold temp=125 vdd=3.0", in words
+proc sheet::crossing {where} {
+    set words [split [string trim $where] " "]
+    set corner [lindex $words 0]
+    if {$corner eq "" || [string match *=* $corner]} {
+        error "place '$where' names no corner"
+    }
+    set parts {}
+    foreach word [lrange $words 1 end] {
+        if {![regexp {^(temp|vdd)=(-?[0-9.]+)$} $word -> key value]} {
+            error "place '$where' has '$word', not temp= or vdd="
+        }
+        lappend parts [expr {$key eq "temp" ? "[format %g $value] C" : "[format %.1f $value] V"}]
+    }
+    if {[llength $parts] == 0} {
+        error "place '$where' names no crossing"
+    }
+    return "$corner at [join $parts {, }]"
+}
+
+# Worst of a row's values against its limit: the least for an "at least" row
+proc sheet::worst_of {values word} {
+    if {[llength $values] == 0} {
+        error "no values to take the worst of"
+    }
+    set sorted [lsort -real $values]
+    switch -- $word {
+        least { return [lindex $sorted 0] }
+        most { return [lindex $sorted end] }
+    }
+    error "limit word '$word' is not least or most"
+}
+
 # The one value of a row at a corner
 proc sheet::single {report row corner} {
     set found [sheet::values $report $row $corner]
@@ -206,6 +239,10 @@ set sheet::results {
     {"Bandwidth at gain 4" bandwidth_gain4 gamux "extracted, bench ac"}
     {"Least bandwidth over the input window (project row)" bandwidth_window gamux "extracted, bench window"}
     {"Gain-4 over gain-1 bandwidth" bandwidth_ratio gamux "extracted, bench ac"}
+    {"Bandwidth at gain 1, each corner at 3.0 and 3.6 V, -40 and 125 C (project row)" bandwidth_gain1_crossings gamux "extracted, bench ac"}
+    {"Bandwidth at gain 2, each corner at 3.0 and 3.6 V, -40 and 125 C (project row)" bandwidth_gain2_crossings gamux "extracted, bench ac"}
+    {"Bandwidth at gain 4, each corner at 3.0 and 3.6 V, -40 and 125 C (project row)" bandwidth_gain4_crossings gamux "extracted, bench ac"}
+    {"Gain-4 over gain-1 bandwidth, each corner at 3.0 and 3.6 V, -40 and 125 C (project row)" bandwidth_ratio_crossings gamux "extracted, bench ac"}
     {"DC gain error at gain 2" gain_error gamux "extracted, bench dc"}
     {"Gain-2 error, mean and 3-sigma over 30 mismatch samples (project row)" gain_error_mismatch gamux "extracted, bench offset"}
     {"THD, 1 MHz, 2.4 Vpp out, gain 2, 3.0 V" thd gamux "extracted, bench thd"}
@@ -282,8 +319,19 @@ proc sheet::results {reports pending} {
         set bench [lindex [split [dict get $entry figure] .] 0]
 
         # Read the typical value, or the span of a 3-sigma row
+        # A row taken at every crossing of supply and temperature gives the worst of tt's
+        # crossings and names the crossing of its worst.
         set typical [sheet::values $report $row tt]
-        if {[llength $typical] == 2} {
+        if {[dict exists $entry at]} {
+            if {![regexp {^at (least|most) } [lindex $line 1] -> word]} {
+                error "limit '[lindex $line 1]' of row $row is not a least or a most"
+            }
+            set tt [sheet::number [sheet::worst_of $typical $word] $unit]
+            foreach corner $corners {
+                sheet::values $report $row $corner
+            }
+            set worst "[sheet::number [lindex $line 2] $unit] ([sheet::crossing [lindex $line 4]])"
+        } elseif {[llength $typical] == 2} {
             set tt [sheet::span $typical $unit]
             set worst "tt only"
         } else {

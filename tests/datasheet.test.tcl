@@ -46,6 +46,24 @@ test span-orders {the span of a 3-sigma row puts the lower end first in either o
     list [sheet::span {1.79 -3.46} %] [sheet::span {-3.46 1.79} %]
 } -result {{-3.46 to +1.79%} {-3.46 to +1.79%}}
 
+# Crossing rows
+test crossing-place {a crossing's place reads as its corner at its temperature and supply} -body {
+    list [sheet::crossing "ff_cold temp=125 vdd=3.0"] [sheet::crossing "ss_hot temp=-40.0 vdd=3.6"]
+} -result {{ff_cold at 125 C, 3.0 V} {ss_hot at -40 C, 3.6 V}}
+
+test crossing-garbled {a place with another key or no crossing fails} -body {
+    list [catch {sheet::crossing "ff_cold cload=2p"}] [catch {sheet::crossing "ff_cold"}] [catch {sheet::crossing "temp=125"}]
+} -result {1 1 1}
+
+test worst-orders {the worst of a least row is its lowest value in either order, of a most row its highest} -body {
+    list [sheet::worst_of {0.80 1.21} least] [sheet::worst_of {1.21 0.80} least] \
+        [sheet::worst_of {0.80 1.21} most] [sheet::worst_of {1.21 0.80} most]
+} -result {0.80 0.80 1.21 1.21}
+
+test worst-empty {no values, or a limit word that is neither, fails} -body {
+    list [catch {sheet::worst_of {} least}] [catch {sheet::worst_of {1 2} within}]
+} -result {1 1}
+
 # Status against the pending list
 test status-open {a missed binding row on the pending list is open} -body {
     sheet::status {a b c d e f g {missed on the schematic}} {name gain_error_mismatch} {gamux:spec:gain_error_mismatch}
