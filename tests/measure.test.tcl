@@ -255,6 +255,47 @@ test overshoot-window {a later larger excursion outside the window is ignored} -
     measure::overshoot $xs $ys 1.0 2.0 0 500e-9
 } -match near -result {16.30 0.05}
 
+# A record of two steps: 1 to 2 V at 200 ns with zeta 0.5 (16.3 %), back at 600 ns with zeta 0.7 (4.60 %)
+proc two_steps {} {
+    set unit {{zeta t} {
+        if {$t < 0} { return 0.0 }
+        set wn [expr {2 * acos(-1) * 20e6}]
+        set wd [expr {$wn * sqrt(1 - $zeta * $zeta)}]
+        expr {1 - exp(-$zeta * $wn * $t) / sqrt(1 - $zeta * $zeta) * sin($wd * $t + acos($zeta))}
+    }}
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 10000} {incr k} {
+        set x [expr {$k * 1e-10}]
+        lappend xs $x
+        lappend ys [expr {1.0 + [apply $unit 0.5 [expr {$x - 200e-9}]] - [apply $unit 0.7 [expr {$x - 600e-9}]]}]
+    }
+    return [list $xs $ys]
+}
+
+test step-overshoots-both {each step of a record reads its own overshoot, rise and fall} -body {
+    lassign [two_steps] xs ys
+    set figures [measure::step_overshoots $xs $ys {up 200e-9 600e-9 down 600e-9 1000e-9}]
+    list [lindex $figures 0] [format %.2f [lindex $figures 1]] [lindex $figures 2] [format %.2f [lindex $figures 3]]
+} -result {up 16.30 down 4.60}
+
+test step-overshoots-worst {the largest overshoot is picked in either order of the steps} -body {
+    lassign [two_steps] xs ys
+    set forward [measure::step_overshoots $xs $ys {up 200e-9 600e-9 down 600e-9 1000e-9}]
+    set backward [measure::step_overshoots $xs $ys {down 600e-9 1000e-9 up 200e-9 600e-9}]
+    list [lindex [measure::worst max $forward] 1] [lindex [measure::worst max $backward] 1]
+} -result {up up}
+
+test step-overshoots-short {a step whose segment runs past the record fails} -body {
+    lassign [two_steps] xs ys
+    measure::step_overshoots $xs $ys {up 200e-9 600e-9 down 600e-9 1200e-9}
+} -returnCodes error -match glob -result {step down ends at 1200e-9, after the record's end*}
+
+test step-overshoots-garbled {a list of steps that is not name edge end triples fails} -body {
+    lassign [two_steps] xs ys
+    measure::step_overshoots $xs $ys {up 200e-9 600e-9 down 600e-9}
+} -returnCodes error -match glob -result {steps needs name edge end triples}
+
 # Distortion
 test thd-second {1% second harmonic reads -40 dBc} -body {
     lassign [sampled 0 6e-6 12001 {expr {1.5 + 1.2 * sin(2 * acos(-1) * 1e6 * $x) + 0.012 * sin(4 * acos(-1) * 1e6 * $x + 0.3)}}] xs ys

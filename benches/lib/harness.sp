@@ -1,8 +1,9 @@
 * GAMUX channel harness
 
 * Ports s0..s3 are the ideal sources ahead of the input networks and d_* the ideal
-* control drives; the deck sets both. vdd is the supply node.
-.subckt gamux_harness s0 s1 s2 s3 d_sel0 d_sel1 d_gain0 d_gain1 out vdd vss
+* control drives; the deck sets both. vdd is the supply node. load_r is the ADC input's
+* resistance; a deck takes 1T for the 2 pF alone (1 pA per volt, no load at all).
+.subckt gamux_harness s0 s1 s2 s3 d_sel0 d_sel1 d_gain0 d_gain1 out vdd vss load_r=10k
 
 * Input source networks
 rsource0 s0 in0 1k
@@ -29,7 +30,7 @@ rreference vcm_source vcm 10
 ireference vss ib 10u
 
 * Load of an ADC input
-rload out vcm 10k
+rload out vcm {load_r}
 cload out vcm 2p
 
 xdut in0 in1 in2 in3 out sel0 sel1 gain0 gain1 vcm ib vdd vss gamux_channel

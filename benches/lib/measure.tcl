@@ -196,6 +196,29 @@ proc measure::overshoot {xs ys v0 v1 start {stop Inf}} {
     return [expr {100.0 * $peak / abs($step)}]
 }
 
+# Overshoot of each step of a record, in percent of its step
+# steps holds a name, an edge time and the end of the step's segment for each step. A step runs
+# from the mean over the window before its edge to the mean over the segment's last window.
+# Returns name overshoot pairs in the order of steps.
+proc measure::step_overshoots {times values steps {window 40e-9}} {
+    if {[llength $steps] == 0 || [llength $steps] % 3} {
+        error "steps needs name edge end triples"
+    }
+    set figures {}
+    foreach {name edge end} $steps {
+        if {$end - $window <= $edge} {
+            error "step $name ends within $window of its edge"
+        }
+        if {[lindex $times end] < $end} {
+            error "step $name ends at $end, after the record's end [lindex $times end]"
+        }
+        set before [measure::mean $times $values [expr {$edge - $window}] $edge]
+        set after [measure::mean $times $values [expr {$end - $window}] $end]
+        lappend figures $name [measure::overshoot $times $values $before $after $edge $end]
+    }
+    return $figures
+}
+
 # Magnitude of a complex number in re im form
 proc measure::magnitude {re im} {
     return [expr {hypot($re, $im)}]

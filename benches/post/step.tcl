@@ -13,13 +13,9 @@ measure::run {
         up_1p0 1000e-9 1250e-9
         down_1p0 1250e-9 1500e-9
     }
-    set figures {}
-    foreach {name edge end} $steps {
-        set before [measure::mean $times $output [expr {$edge - 40e-9}] $edge]
-        set after [measure::mean $times $output [expr {$end - 40e-9}] $end]
-        set overshoot [measure::overshoot $times $output $before $after $edge $end]
+    set figures [measure::step_overshoots $times $output $steps]
+    foreach {name overshoot} $figures {
         measure::emit overshoot_${name}_pct $overshoot
-        lappend figures $name $overshoot
     }
     lassign [measure::worst max $figures] overshoot worst
     puts "largest overshoot on step $worst"
