@@ -29,7 +29,7 @@ rgcdb gcdbsrc gcd_b 1k
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 
 * Output buffer on zg, compensated and loaded as in the channel
-iibb vdd ibb {buffer_ib}
+iibb vdd ibb 15u
 xbuffer zg out ibb vdd 0 gamux_buffer
 rload out vcm 10k
 cload out vcm 2p

@@ -46,7 +46,7 @@ rgcdb gcdbsrc gcd_b 1k
 xarray x zg vcm gb gb_b gcd gcd_b vdd 0 gamux_rarray
 
 * Output buffer on zg, loaded and compensated as in the channel
-iibb vdd ibb {buffer_ib}
+iibb vdd ibb 15u
 xbuffer zg out ibb vdd 0 gamux_buffer
 rload out vcm 10k
 cload out vcm 2p
@@ -55,7 +55,7 @@ cload out vcm 2p
 vbsource bs 0 {vdd/2}
 rbsource bs by 10k
 cbsource by 0 0.3p
-iibo vdd ibo {buffer_ib}
+iibo vdd ibo 15u
 xbuf by bout bxs bout ccbo ibo vdd 0 gamux_ccii
 xccbo ccbo bout sky130_fd_pr__cap_mim_m3_1 W={buffer_cc_side} L={buffer_cc_side} MF=1 m=1
 vbprobe bout bxs dc 0 ac 0

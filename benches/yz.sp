@@ -7,7 +7,7 @@ rreference reference vcm 10
 vy y 0 dc {vdd/2} ac {drive}
 iz 0 zg dc 0 ac {inject}
 igain 0 ib_gain 10u
-ibuffer 0 ib_buf {buffer_ib}
+ibuffer 0 ib_buf 15u
 vgb gb 0 {max(gain0, gain1)*vdd}
 vgb_b gb_b 0 {(1 - max(gain0, gain1))*vdd}
 vgcd gcd 0 {gain1*vdd}

@@ -3,10 +3,6 @@
 * Side of the buffer's compensation MIM, also used by the stab bench's open-loop copy
 .param buffer_cc_side = 15
 
-* Buffer's bias current, 2.25 times ib from gamux_bias; benches that feed the buffer from an
-* ideal source take it from here
-.param buffer_ib = 22.5u
-
 * Conveyor with its Z copy tied to the output
 * The MIM on its compensation node slows its X loop for the 2 pF load.
 .subckt gamux_buffer zg out ib_buf vdd vss

@@ -73,7 +73,7 @@ C {lab_pin.sym} 420 90 0 1 {name=l29 lab=s_gain}
 C {lab_pin.sym} 380 120 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 420 150 0 1 {name=l31 lab=ib_gain}
 C {lab_pin.sym} 420 120 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MP3 L=6 W=108 nf=18 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MP3 L=6 W=72 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=s_buf}
 C {lab_pin.sym} 620 0 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 120 0 0 {name=MP3C L=1 W=54 nf=9 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 120 0 0 {name=MP3C L=1 W=36 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -161,9 +161,9 @@ on vcn hold both drains at the same 0.4 to
 T {MP1, MP2 48/6: 0.2 V of Vdsat, 0.7%
 mismatch. Cascodes 24/1 at 0.12 V Vdsat
 keep ib_gain within 0.1% of 10 uA from
-0.6 to 2.0 V at 3.0 V. MP3 108/6 and MP3C
-54/1 give the buffer 22.5 uA, so that its
-loop keeps its margin into 2 pF alone.} 150 -250 0 0 0.25 0.25 {}
+0.6 to 2.0 V at 3.0 V. MP3 72/6 and MP3C
+36/1 give the buffer 15 uA, for its
+1.4 mA budget against 0.9 mA.} 150 -250 0 0 0.25 0.25 {}
 T {Cascode bias loop: MP4 copies a quarter
 (2.5 uA) into MN4, MN5 returns it through
 the long diode MPB 1/3, which sets vcp

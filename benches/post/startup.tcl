@@ -7,7 +7,7 @@ measure::run {
 
     # Set the intended output currents, mirror ratio times the bench reference
     set reference 10e-6
-    set intended [dict create ib_gain [expr {1.0 * $reference}] ib_buf [expr {2.25 * $reference}]]
+    set intended [dict create ib_gain [expr {1.0 * $reference}] ib_buf [expr {1.5 * $reference}]]
     set columns [dict create ib_gain 2 ib_buf 3]
 
     set settles {}
