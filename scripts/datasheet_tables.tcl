@@ -248,6 +248,7 @@ set sheet::results {
     {"THD, 1 MHz, 2.4 Vpp out, gain 2, 3.0 V" thd gamux "extracted, bench thd"}
     {"Off-channel isolation at 10 MHz, gain 4" isolation gamux "extracted, bench iso"}
     {"Step overshoot at gain 1" overshoot gamux "extracted, bench step"}
+    {"Step overshoot at gain 1, 20 mV at vcm and near vcm + 1.1 V into 2 pF alone, each corner at 3.0 and 3.6 V, -40 and 125 C (project row)" overshoot_light_crossings gamux "extracted, bench overshoot"}
     {"Full-scale channel change at gain 1, settling to 0.1% (project row)" channel_change_settling gamux "extracted, bench change"}
     {"Supply current, 3.3 V, 27 C" supply_current gamux "extracted, bench idd"}
     {"Input offset at gain 4, 3-sigma (stretch)" offset gamux "extracted, bench offset"}
