@@ -38,8 +38,8 @@ Gain-1 peaking
    extracted.
 
    The final array switches three such capacitors, each with its own NMOS at the bottom plate:
-   CG at z for gain 1 (gb_b, 22.2 um), CG2 at z for gains 1 and 2 (gcd_b, 12.5 um) and CX4 at x
-   for gain 4 (gcd, 21 um). When the conveyor changes, retune their sides together: W = L of
+   CG at z for gain 1 (gb_b, 23.5 um), CG2 at z for gains 1 and 2 (gcd_b, 15.25 um) and CX4 at
+   x for gain 4 (gcd, 23 um). When the conveyor changes, retune their sides together: W = L of
    each in gamux_rarray.sch and ``cap_side``, ``cap2_side`` and ``cap4_side`` in
    layout/gamux_rarray.tcl, which must agree (LVS compares them). Less capacitance on x needs
    smaller capacitors at z.
@@ -58,7 +58,8 @@ Gain-1 bandwidth at ss_hot
    16.1 MHz. The redesigned conveyor (below) moved both above the floor, and the capacitors were
    then retuned on the extracted core. CG is the steepest knob: at 25 um gain 1 read 20.2 MHz at
    ss_hot and at 22.3 um the ratio read 0.70 at ff_cold (bench ac, extracted core). The final
-   sides give 22.4 MHz at ss_hot and a ratio of 0.81 at ff_cold.
+   sides give 20.7 MHz at gain 1 at ss_hot (20.5 MHz at ss, 3.6 V, 125 C) and a ratio of 0.82 at
+   worst over every crossing of supply and temperature (sign-off run of 3127cb2).
 
 Gain-2 peaking of Y to Z
    With CG2 at 9 um, Y to Z at gain 2 rose 1.4 to 2.0 dB above its low-frequency value below
@@ -150,11 +151,12 @@ Current conveyor
 The conveyor keeps the first cut's topology: complementary input pairs, a folded-cascode summing
 stage with a floating class-AB control, and two identical cascoded push-pull stacks for X and Z.
 The final cut adds constant-gm tail switches, a cascode line of its own for the NMOS folding
-branch (vcasn), a nulling resistor (about 3 kohm, res_high_po_0p35) in series with each
-compensation MIM (16.5 x 16.5 um from x into each folding node), and the P-side folding node as the
-port cc. The channel adds a 15 x 15 um MIM from the buffer's cc to out only (V1). The stacks are
-480/1 and 200/1 um mains with 360/0.5 and 160/0.75 um cascodes. The channel draws 1.29 mA at tt
-(bench idd, extracted core), against the plan's 0.9 mA (gain) and 1.4 mA (buffer) budgets.
+branch (vcasn), a nulling resistor (about 3.1 kohm, res_high_po_0p35) in series with each
+compensation MIM (18.45 x 18.45 um from x into each folding node), 19 uA input tails, and the
+P-side folding node as the port cc. The channel adds a 16.5 x 16.5 um MIM from the buffer's cc to
+out only (V1). The stacks are 480/1 and 200/1 um mains with 360/0.5 and 160/0.75 um cascodes. The
+channel draws 1.35 mA at tt (bench idd, extracted core), against the plan's 0.9 mA (gain) and
+1.4 mA (buffer) budgets.
 
 Standby current that followed the input
    With 40 to 60 uA tails, the current that the NMOS pair draws from the summing sources changes
@@ -208,9 +210,10 @@ Schematic fingers unlike the drawn ones
 Compensation current conveyed to Z
    Every capacitor on x is charged by the X stack, so the Z copy conveys its current. With 1.35 pF
    on each folding node the loop had margin, but Vz/Vy peaked 9.5 dB at gain 1 and the gain-1 step
-   overshot 110% (benches yz and step, ss_hot and ff_cold). The capacitors are now 0.5 pF each,
-   and the phase margin comes from a lighter output stage and small input tails (12 uA), which
-   holds the X loop's crossover between 16 MHz (ss_hot) and 47 MHz (ff_cold).
+   overshot 110% (benches yz and step, ss_hot and ff_cold). The capacitors were cut to 0.5 pF
+   each, and the phase margin came from a lighter output stage and small input tails (12 uA), which
+   held the X loop's crossover between 16 MHz (ss_hot) and 47 MHz (ff_cold). The tails are now
+   19 uA with 0.69 pF capacitors (see "Gain-4 over gain-1 bandwidth at fast process and 125 C").
 
 DC sweeps that needed gmin stepping
    ngspice needed gmin stepping at every point of a dc sweep through this cell, failed its dynamic
@@ -228,9 +231,59 @@ Copy error with Z away from X
 Rows met after several attempts, and open rows
 ----------------------------------------------
 
-The figures of the final design below come from the extracted core, each from one
-``signoff sim`` run of the named bench at the named corner. Rows still missed are listed in
-signoff/pending.
+The figures below come from the extracted core, each from one ``signoff sim`` run of the named
+bench at the named corner. Each list keeps the figures of its own runs. An item on "the sizes
+before the gain-4 bandwidth change" ran with 12 uA tails, 16.5 um CCP and CCN and the 15 um
+buffer MIM, and the last item of each open row gives the current design's figure from the
+clean-clone sign-off run of 3127cb2. Rows still missed are listed in signoff/pending.
+
+Gain-4 over gain-1 bandwidth at fast process and 125 C (binding, 0.75 at every corner), now met.
+At gain 4 the X stage drives R_X of 2.5 kohm, whose voltage gain is too low for the compensation
+capacitors to swamp the 2 pF on the gate line gp, so the gain-4 X loop crossed at 0.64 of gain
+1's (14.2 against 22.7 MHz at ff, 3.0 V, 125 C). The input pairs run in weak inversion, so the
+crossover falls as the temperature rises: gain 4 read 22.4 to 23.1 MHz at 125 C at every process,
+while gain 1 stayed fast at ff on its low passives. The ratio was 0.654 at ff, 3.0 V, 125 C (bench
+ac at every crossing of 3.0 and 3.6 V with -40 and 125 C, extracted core). Bench ac had run at the
+four locked corners only, where fast devices never meet 125 C. The scratch copies below are
+extracted netlists of sign-off run folders with device sizes edited.
+
+1. CX4 at 25 and 29 um: 0.703 and 0.743, and 58.6 degrees of gain-4 margin at ff_cold with 29 um
+   (extracted core).
+2. Tails at twice the current, CCP and CCN at 23.3 um, RCP and RCN at L = 1.35 um, the buffer MIM
+   at 21.2 um and CX4 at 25 um: 0.797 with 70 degrees or more in both loops, but 2.3 dB of gain-1
+   peaking, 23 to 28% overshoot and -39.8 dBc THD at ss_hot (sign-off run, extracted core).
+   Larger CG and CG2 removed the peaking only with gain 1 under 20 MHz at ss_hot (scratch copy).
+3. The X stage's standby at 1.5 times (MNR1 and MPR1 narrowed): gain 1 at 18.7 MHz at ss_hot.
+   Tails at 1.3 times alone: 56 to 60 degrees at ff_cold (scratch copies).
+4. The final design: tails at 1.5 times (19 uA, MNTL 7.5/2 and MPTL 30/2), CCP and CCN at
+   18.45 um, RCP and RCN at L = 2.16 um (3.1 kohm), CX4 at 23 um, CG at 23.5 um and CG2 at
+   15.25 um. CG at 24.25 um with CG2 at 14.25 um gave 1.08 dB of gain-2 Y-to-Z peaking at
+   ss_cold, so the capacitance went to CG2. With the buffer MIM of the next entry, the ratio reads
+   0.817 at worst over every crossing (ff, 3.0 V, 125 C), the least bandwidths are 20.5 MHz at gain
+   1 (ss, 3.6 V, 125 C), 22.9 MHz at gain 2 and 30.3 MHz at gain 4 (ss, 3.0 V, 125 C), the margins
+   63.0 degrees (gain stage) and 66.6 degrees (buffer) at ff_cold, and THD -41.3 dBc at ss_hot
+   (clean-clone sign-off run of 3127cb2).
+
+Gain-1 overshoot into 2 pF alone (binding, 10% at every corner), now met. The output buffer is
+the gain stage's cell, so the 19 uA tails and the larger CCP and CCN above raised its X loop's
+crossover too, while its own 15 um MIM stayed. Into 2 pF alone a 20 mV step near vcm + 1.1 V
+then overshot 10.49% at ss, 3.0 V, -40 C, 10.31% at tt and 10.09% at ff there (bench overshoot
+at every crossing, extracted core). Bench step loads the channel with 10 kohm and steps about
+vcm, so it had not shown this. The trials read the top-up step at tt, ss and ff at 3.0 V and
+-40 C and the gain-1 bandwidth at ss, 3.6 V, 125 C (benches overshoot and ac, extracted core):
+
+1. The buffer MIM at 18.45 um: 19.6 MHz, under the specification's 20 MHz.
+2. A nulling resistor (res_high_po_0p35 of L = 2.16 or 1.2 um) in series with the 15 um MIM:
+   12.1 and 11.2% at tt, 15.1 and 13.1% at ss, 20.4 and 20.5 MHz.
+3. The buffer's bias at 22.5 uA (MP3 108/6 in gamux_bias) with the 15 um MIM: 7.3, 8.5 and 7.5%
+   with 23.8 MHz, but the buffer's own loop fell to 37.9 degrees at ss_cold (bench stab), the
+   scan read 4 wrong states at ss_hot and the gain-1 output offset grew from -14.5 to -33.8 mV
+   at ss_hot (bench dc, clean-clone sign-off runs of bfb3980 and 3127cb2). At 18.75 uA: 9.0, 9.5
+   and 9.0% with 22.7 MHz, margin not run.
+4. The buffer MIM at 17.25 um: 8.2, 8.4 and 8.7%, 20.1 MHz.
+5. The final design, the buffer MIM at 16.5 um: 8.9, 8.9 and 9.2%, 20.5 MHz. Over every crossing
+   the row reads 9.16% at worst (ff, 3.0 V, -40 C), and bench step into 10 kohm and 2 pF reads 6.7%
+   at ff_cold (clean-clone sign-off run of 3127cb2).
 
 THD at 3.0 V, ss_hot (binding, -40 dBc), now met. The Z copy compresses near a rail at 120 uA
 at 125 C.
@@ -241,8 +294,8 @@ at 125 C.
    ss_hot, with the 9.5 dB gain-1 peaking above (schematic).
 3. Mains 320/1 and 130/0.8, cascodes 160/0.5 and 80/0.75, 0.5 pF: -36.6 dBc at ss_hot
    (schematic).
-4. The final sizes: -41.1 dBc at ss_hot, -44.9 dBc (tt, 3.0 V) to -45.3 dBc (ss_cold) elsewhere
-   (bench thd, extracted core).
+4. The sizes before the gain-4 bandwidth change: -41.1 dBc at ss_hot, -44.9 dBc (tt, 3.0 V) to
+   -45.3 dBc (ss_cold) elsewhere (bench thd, extracted core).
 
 Gain-2 error under mismatch (project row, within 2%), open. The output mains are 480 and
 200 um^2 at L = 1 um, out of the kit's L = 0.5 um mismatch bin, but they run at 0.03 to 0.07 V of
@@ -253,8 +306,8 @@ levels, so both pairs' offsets enter the slope.
 2. Mains of 120 and 60 um^2 at L = 0.6 um (not run with samples): the copy slope alone was
    -0.99% at gain 2 (bench copy, tt), which leaves no room for the spread.
 3. Mains of 320 and 104 um^2: -3.66 to +1.79% (mean -0.93%, sigma 0.91%, schematic).
-4. The final sizes: -3.76 to +2.07% (mean minus and plus 3-sigma, 30 samples at tt, bench
-   offset, extracted core, in the sign-off run of make check).
+4. The sizes before the gain-4 bandwidth change: -3.76 to +2.07% (mean minus and plus 3-sigma,
+   30 samples at tt, bench offset, extracted core, in the sign-off run of make check).
 5. The input pairs and the summing sources (MNI, MPI, MNS, MPS) at four times the area with the
    same W/L: -2.69 to +0.76% (30 samples at tt, bench offset, schematic), but the gain-1
    bandwidth falls to 19.8 MHz at ss_hot (bench ac, schematic), under the specification's
@@ -269,8 +322,10 @@ grow with the crossover, and the buffer, the same cell, must keep 60 degrees int
 2. Switched tails of 60 uA with 0.8 pF per node: 38 to 57 MHz at ss_hot, 48 degrees at ff_cold
    (schematic).
 3. 0.5 pF per node, 12 uA tails: 16.3 MHz at ss_hot, 60.2 degrees at ff_cold (schematic).
-4. The final sizes: 13.0 MHz at ss_hot and 24.8 MHz at ff_cold, with 61.5 degrees for the gain
-   stage and 60.7 for the buffer at ff_cold (bench stab, extracted core).
+4. The sizes before the gain-4 bandwidth change: 13.0 MHz at ss_hot and 24.8 MHz at ff_cold,
+   with 61.5 degrees for the gain stage and 60.7 for the buffer at ff_cold (bench stab).
+5. The current design: 15.1 MHz at ss_hot and 28.5 MHz at ff_cold, with 63.0 degrees for the gain
+   stage and 66.6 for the buffer at ff_cold (bench stab, sign-off run of 3127cb2).
 
 Z range at 120 uA within 0.3 V of the rails (block target, stretch rows z_low_v and
 z_top_gap_v), open. The headroom bench reads the Z range where the copy stays within 1%.
@@ -279,16 +334,17 @@ z_top_gap_v), open. The headroom bench reads the Z range where the copy stays wi
 2. Cascodes of L = 1 um, 480 and 240 um: 0.395 and 2.62 V at ss_hot (bench headroom,
    schematic), with 34 degrees at ff_cold.
 3. Mains 320/1 and 130/0.8: 0.50 and 2.53 V at ss_hot (schematic).
-4. The final sizes: 0.39 V and 0.40 V below vdd at ss_hot, 0.31 and 0.40 V at ss_cold (bench
-   headroom, extracted core). At tt and ff_cold the copy is already near 1% off with Z at
-   mid-rail, so the range there reads 0.38 to 0.74 V from the copy error and not from the stack.
+4. The sizes before the gain-4 bandwidth change: 0.39 V and 0.40 V below vdd at ss_hot, 0.31
+   and 0.40 V at ss_cold (bench headroom, extracted core). At tt and ff_cold the copy is already
+   near 1% off with Z at mid-rail, so the range there reads 0.38 to 0.74 V from the copy error
+   and not from the stack.
 
 Least overdrive of the X-stage devices at standby, 0.1 V (block target, stretch row ov_min_v),
 open. The headroom rule keeps the overdrive of the stacks low, and at ff_cold the wide cascodes
 run in weak inversion (bench headroom):
 
-1. The final sizes: -0.012 V, the PMOS cascode at ff_cold (extracted core), with 0.034 V for the
-   NMOS main and 0.056 V for the PMOS main.
+1. The sizes before the gain-4 bandwidth change: -0.012 V, the PMOS cascode at ff_cold
+   (extracted core), with 0.034 V for the NMOS main and 0.056 V for the PMOS main.
 2. PMOS cascodes at half width (180/0.5): 0.011 V at ff_cold, now the NMOS cascode, and the copy
    is already more than 1% off with Z at mid-rail at ss_hot and ff_cold, because the mains are
    pushed toward triode (schematic).
@@ -304,9 +360,10 @@ devices.
 Copy error within 0.3% at 120 uA over each gain's full scale (block target, stretch row
 copy_err_max_pct) and gain error at gain 4 within 2% (stretch row gain_error_gain4), open. At
 gain 4 Z swings four times X, and the copy's error at the peaks is the gain-4 error (benches copy
-and dc at ss_hot, schematic, with the final 16.5 um compensation capacitors):
+and dc at ss_hot, schematic, with the 16.5 um compensation capacitors of the sizes before the
+gain-4 bandwidth change):
 
-1. The final sizes: copy error 3.12%, gain-4 error 3.04% (3.10% and 3.02% on the extracted
+1. Those sizes: copy error 3.12%, gain-4 error 3.04% (3.10% and 3.02% on the extracted
    core). An earlier cut with PMOS mains at L = 0.6 um was 1.8% low at +120 uA with Z at
    mid-rail alone (see "Copy error with Z away from X").
 2. Both cascodes at half width: 4.64% and 3.78%.
@@ -321,8 +378,8 @@ mismatch was the plan's largest expected share. Halving the standby did not move
 and the budget below puts 79% of the variance in the gain stage's folding sources and sinks and
 9% in the X and Z mains (30 samples at tt, bench offset):
 
-1. The first cut: -25.8 to +23.3 mV (schematic). The final design: -29.8 to +28.3 mV (extracted
-   core, ``signoff sim`` with the 16.5 um compensation capacitors).
+1. The first cut: -25.8 to +23.3 mV (schematic). The sizes before the gain-4 bandwidth change:
+   -29.8 to +28.3 mV (extracted core, ``signoff sim``).
 2. The stacks' standby halved by doubling the four replicas: -28.3 to +27.6 mV (schematic), with
    the buffer's margin down to 51.7 degrees at ff_cold (bench stab).
 3. The input pairs and summing sources at four times the area: -18.5 to +19.6 mV (schematic),
@@ -336,7 +393,8 @@ with its switch: the buffer's input, the wide Z stack's drains and the switched 
 bottom plates. The bandwidth rows hold because the capacitance on x, whose current the Z copy
 conveys, puts a zero near that pole. The 60 MHz target needs under 210 fF on z.
 
-1. The final design: 24.7 MHz at ss_hot (bench yz, extracted core; 29.5 MHz on the schematic).
+1. The sizes before the gain-4 bandwidth change: 24.7 MHz at ss_hot (bench yz, extracted core;
+   29.5 MHz on the schematic).
 2. CG and CG2 at 2.5 um, the least that the array's placement allows on the schematic: 29.7 MHz at
    ss_hot (bench yz, schematic), so the off capacitors' bottom plates add under 1% at gain 4.
 3. The buffer taken off z: 30.6 MHz at ss_hot (scratch copy of the yz deck, extracted core), so
@@ -354,13 +412,16 @@ that it puts in the gain-4 response holds the gain-4 bandwidth at ss_hot, so the
 1. With the 16 um compensation capacitors, CX4 21 um: 1.55 dB at ss_cold, ratio 0.81 at ff_cold.
    CX4 17 um: 0.78 dB, but a ratio of 0.737, under the specification's 0.75 (13 um: 0.26 dB and
    0.677). CX4 18 um: 0.95 dB and 0.755, and 18.5 um: 1.05 dB and 0.764.
-2. With the final 16.5 um compensation capacitors, CX4 19 um: 1.08 dB, ratio 0.807, gain-4
+2. With 16.5 um compensation capacitors, CX4 19 um: 1.08 dB, ratio 0.807, gain-4
    bandwidth 21.2 MHz at ss_hot.
 3. Same, CX4 18 um: 0.90 dB and 0.788, but the gain-4 bandwidth falls to 20.5 MHz at ss_hot,
    2.5% above the specification's 20 MHz.
 
-The final design keeps CX4 at 21 um (1.48 dB at ss_cold, ratio 0.85 at ff_cold, 22.4 MHz at gain
-4 at ss_hot), because the flatness is a block target and the bandwidth row is binding.
+Those sizes kept CX4 at 21 um (1.48 dB at ss_cold, ratio 0.85 at ff_cold, 22.4 MHz at gain 4 at
+ss_hot), because the flatness is a block target and the bandwidth row is binding. The current
+design, with CX4 at 23 um for the ratio at fast process and 125 C, reads 2.44 dB at ss_cold and
+1.41 to 1.70 dB at the other corners, with the ratio at 0.817 at worst over every crossing
+(benches yz and ac, sign-off run of 3127cb2).
 
 Z rail margin in the stab cases (stretch row z_rail_margin_v), open by 2.5 mV: at 3.0 V the full
 scale of the gain stage itself ends 0.3 V from vss, and Z reaches 0.2975 V at ss_hot (bench
@@ -470,16 +531,17 @@ Crossing corners
 ``make crossings`` runs each block's shortest bench (ctrl, mux, stab, switch, startup) once at
 the crossings that the specification's ranges allow, outside CI: ff at 3.0 V and 125 C
 (ff_hot_low), ss at 3.0 V and -40 C with resistors and capacitors low (ss_cold_rlow), and ff at
-3.6 V and -40 C with them high (ff_cold_rhigh), with the core supply at its own limits. It ran
-once on the tree with CG at 23.8 um and CG2 at 9 um, on the extracted core; stab was run again
-(``signoff sim benches/crossings.toml stab``) after the move to 22.2 and 12.5 um, which changed
-no stab figure by more than 0.1 degree.
+3.6 V and -40 C with them high (ff_cold_rhigh), with the core supply at its own limits. The
+table is from its run on the extracted core of the current design (``make crossings`` on
+3127cb2, whose stab runs timed out while a CI run shared the machine and were run again alone
+with ``signoff sim benches/crossings.toml stab``). The supply and temperature crossings of the
+bandwidth and overshoot rows are part of CI (benches ac and overshoot).
 
 ================  ===========  ============  =============  ===============================
 Figure            ff_hot_low   ss_cold_rlow  ff_cold_rhigh  Row
 ================  ===========  ============  =============  ===============================
-Gain stage PM     66.0 deg     60.7 deg      65.8 deg       stability_gain_stage (60)
-Buffer PM         68.5 deg     60.7 deg      71.6 deg       stability_buffer (60)
+Gain stage PM     66.4 deg     61.1 deg      65.1 deg       stability_gain_stage (60)
+Buffer PM         73.2 deg     64.4 deg      73.2 deg       stability_buffer (60)
 Mux Ron, max      219.5 ohm    315.2 ohm     111.9 ohm      block_mux_ron_max_ohm (500)
 Switch spread     1.29 %       1.69 %        0.70 %         block_ron_spread_pct (2)
 Decoder errors    0            0             0              block_ctrl_wrong_outputs (0)
@@ -498,13 +560,11 @@ ss_cold_rlow`` with ac and thd at ss_hot, extracted core):
 2. 17 um: 63.3 and 63.1 degrees, but the gain-1 bandwidth fell to 19.9 MHz at ss_hot (bench ac),
    under the specification's 20 MHz, because the Z copy conveys the larger capacitor's current,
    and the gain-1 step overshot 7.6% at ff_cold.
-3. 16.5 um, the final design: 60.7 degrees for the gain stage and 60.7 for the buffer at the
-   crossing, with a gain-1 bandwidth of 21.1 MHz and THD of -40.9 dBc at ss_hot, overshoot of 6.7%
-   and margins of 63.9 and 63.2 degrees at ff_cold (benches ac, thd, step and stab), and 63.9
-   degrees in the core bench at ff_cold.
-
-The table above gives the other crossing figures of the 16 um design. Only stab at ss_cold_rlow
-was run again on the final capacitors.
+3. 16.5 um: 60.7 degrees for the gain stage and 60.7 for the buffer at the crossing, with a
+   gain-1 bandwidth of 21.1 MHz and THD of -40.9 dBc at ss_hot, overshoot of 6.7% and margins of
+   63.9 and 63.2 degrees at ff_cold (benches ac, thd, step and stab), and 63.9 degrees in the core
+   bench at ff_cold. These capacitors were later raised to 18.45 um with the 19 uA tails (see
+   "Gain-4 over gain-1 bandwidth at fast process and 125 C"), which the table above ran.
 
 The level shifters and the scan were run once more at ss, 3.6 V and -40 C with the core at
 1.60 V (ss_cold_high), the case where a 1.60 V high must switch a 3.6 V shifter: bench lshift read
@@ -528,9 +588,11 @@ The conveyor is drawn by ``layout/gamux_ccii.tcl`` from the kit's Magic generato
 ``make build/layout/gamux_ccii.gds`` draws it alone. The NMOS devices take the bottom two rows
 and the PMOS devices the top two, each row led by its X and Z stack. The middle row holds the
 isolated floating NMOS devices beside the floating PMOS, the cascode bias, the compensation
-and the divider of the constant-gm switch. On the final sizes the cell is 136.5 x 134.4 um,
+and the divider of the constant-gm switch. On the final sizes the cell is 147.9 x 142.9 um,
 clean in the KLayout and Magic decks and matched by LVS (73 devices, 8 ports). Its extracted
-wiring (capacitance only, 2269 fF in all) loads the main nets as follows.
+wiring (capacitance only, 2269 fF in all) loaded the main nets as follows when the cell was
+136.5 x 134.4 um, before the gain-4 bandwidth change widened CCP and CCN; the table was not
+taken again.
 
 ====  =============
 Net   Wiring (fF)

@@ -88,9 +88,9 @@ Findings of the plan review
      - Blocks the bandwidth ratio
      - C_X counted at each gain, R_X·C_X at gain 1 held well under R_Z·C_Z, switched capacitance at
        zg if needed.
-     - Bench yz prints Y to Z at 20 and 40 MHz and its flatness up to 20 MHz for each gain; ac
-       ratio and step at every corner. The array switches CG and CG2 at z and CX4 at x; the ratio
-       reads 0.81 (ff_cold) to 1.36 (ss_cold). Met.
+     - Bench yz prints Y to Z flatness for each gain. Bench ac runs the ratio at every crossing
+       of 3.0 and 3.6 V with -40 and 125 C: 0.82 at worst (ff, 3.0 V, 125 C) in the sign-off run
+       of 3127cb2. Met.
    * - R10
      - Gain 1, ff_cold. Each off R_X unit hangs its switch capacitance on x through 10 kohm.
      - Blocks overshoot and the bandwidth ratio
@@ -151,8 +151,8 @@ Cases from the second reading
      - Weakens margin
      - The buffer's margin is the worst over its input from vcm - 1.2 V to vcm + 1.2 V, both ends
        included, into 10 kohm and 2 pF.
-     - Bench stab, row stability_buffer, over the buffer's whole swing: 63.2 degrees at worst
-       (ff_cold).
+     - Bench stab, row stability_buffer, over the buffer's whole swing: 66.6 degrees at worst
+       (ff_cold, sign-off run of 3127cb2).
 
 Cases from the review of the revised plan
 -----------------------------------------
@@ -172,12 +172,10 @@ Cases from the review of the revised plan
        stage.
      - Blocks stability_buffer
      - The cell brings its compensation node out as port cc, and the channel adds a kit MIM
-       (15 x 15 um) from the buffer's cc to out only.
-     - Bench stab prints the buffer's margin over its swing at every corner: 63.2 (ff_cold) to
-       76.2 degrees (ss_hot) on the extracted core in the sign-off run of commit 6fb840e. The MIM
-       also stands in the stab, headroom, yz and core benches. At the crossing ss_cold_rlow it
-       read 58.4 degrees with 16 um compensation capacitors in the conveyor and 60.7 with the
-       final 16.5 um (design notes).
+       (16.5 x 16.5 um) from the buffer's cc to out only.
+     - Bench stab prints the buffer's margin over its swing at every corner (66.6 degrees at worst,
+       ff_cold), and bench overshoot steps gain 1 into 2 pF alone at every crossing: 9.2% at
+       worst (ff, 3.0 V, -40 C), sign-off run of 3127cb2.
    * - V2
      - Model agreement at gain 2: model parameters from benches that see no input network.
      - Blocks model_agreement
