@@ -296,6 +296,21 @@ test step-overshoots-garbled {a list of steps that is not name edge end triples 
     measure::step_overshoots $xs $ys {up 200e-9 600e-9 down 600e-9}
 } -returnCodes error -match glob -result {steps needs name edge end triples}
 
+test report-overshoots {a record file prints each step's overshoot and the largest} -body {
+    lassign [two_steps] xs ys
+    set path [makeFile {} two_steps.txt]
+    set channel [open $path w]
+    foreach x $xs y $ys {
+        puts $channel "$x $y"
+    }
+    close $channel
+    measure::report_overshoots $path {up 200e-9 600e-9 down 600e-9 1000e-9}
+} -match glob -output "overshoot_up_pct = 16.3*\novershoot_down_pct = 4.59*\nlargest overshoot on step up\novershoot_pct = 16.3*\n"
+
+test report-overshoots-missing {a missing record file fails} -body {
+    measure::report_overshoots [file join $cases no_such_record.txt] {up 200e-9 600e-9}
+} -returnCodes error -match glob -result {no data file*}
+
 # Distortion
 test thd-second {1% second harmonic reads -40 dBc} -body {
     lassign [sampled 0 6e-6 12001 {expr {1.5 + 1.2 * sin(2 * acos(-1) * 1e6 * $x) + 0.012 * sin(4 * acos(-1) * 1e6 * $x + 0.3)}}] xs ys

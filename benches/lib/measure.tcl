@@ -219,6 +219,18 @@ proc measure::step_overshoots {times values steps {window 40e-9}} {
     return $figures
 }
 
+# Print each step's overshoot of a two-column record and the largest, named by its step
+proc measure::report_overshoots {path steps} {
+    set rows [measure::table $path 2]
+    set figures [measure::step_overshoots [measure::column $rows 0] [measure::column $rows 1] $steps]
+    foreach {name overshoot} $figures {
+        measure::emit overshoot_${name}_pct $overshoot
+    }
+    lassign [measure::worst max $figures] overshoot worst
+    puts "largest overshoot on step $worst"
+    measure::emit overshoot_pct $overshoot
+}
+
 # Magnitude of a complex number in re im form
 proc measure::magnitude {re im} {
     return [expr {hypot($re, $im)}]
