@@ -1240,6 +1240,150 @@ test offset-post-no-probes {a gain-2 sweep without the stage nodes fails} -body 
     file delete -force $folder
 } -result {1 1}
 
+# Operating points in ngspice's ASCII raw form, and the fingers of one device
+set standby [file join $cases standby]
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+# Copy the standby case, with one raw file's text changed by a string map
+proc standby_variant {name file map} {
+    set folder [partial_case $name $::standby {cells.spice standby_corner.raw standby_3.0.raw standby_3.3.raw standby_3.6.raw}]
+    set path [file join $folder $file]
+    write_text $path [string map $map [read_text $path]]
+    return $folder
+}
+
+test raw-point-known {an operating point reads as a dict of every vector, names in lower case} -body {
+    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    list [dict size $point] [dict get $point v(vdd)] [dict get $point i(vcell)] \
+        [dict get $point i(@m.xbench.xdut.xgain.x2.msky130_fd_pr__nfet_g5v0d10v5\[id\])]
+} -result {9 3.0 -0.00049 4e-5}
+
+test raw-point-missing {a missing raw file fails} -body {
+    measure::raw_point [file join $standby no_such.raw]
+} -returnCodes error -match glob -result {no raw file*}
+
+test raw-point-garbled {a value that is no number fails} -body {
+    set folder [standby_variant raw_garbled standby_3.0.raw {-4.900000000000000e-04 abc}]
+    measure::raw_point [file join $folder standby_3.0.raw]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*value of i(vcell) is not a number*}
+
+test raw-point-sweep {a raw file of more than one point fails} -body {
+    set folder [standby_variant raw_sweep standby_3.0.raw {{No. Points: 1} {No. Points: 2}}]
+    measure::raw_point [file join $folder standby_3.0.raw]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds 2 points, not one operating point}
+
+test raw-point-short {a raw file that ends before its last value fails} -body {
+    set folder [partial_case raw_short $standby {standby_3.0.raw}]
+    set path [file join $folder standby_3.0.raw]
+    set lines [split [string trimright [read_text $path]] \n]
+    write_text $path [join [lrange $lines 0 end-2] \n]
+    measure::raw_point $path
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*is not a number: ''}
+
+test raw-point-complex {an ac or noise raw file of complex values fails} -body {
+    set folder [standby_variant raw_complex standby_3.0.raw {{Flags: real} {Flags: complex}}]
+    measure::raw_point [file join $folder standby_3.0.raw]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds complex data, not real}
+
+test cell-devices-known {the MOSFETs of one subcircuit, continuation joined, in lower case} -body {
+    lmap device [measure::cell_devices [file join $standby cells.spice] gamux_ccii] {lrange $device 0 5}
+} -result {{x1 sky130_fd_pr__nfet_g5v0d10v5 nx gn vss vss} {x2 sky130_fd_pr__nfet_g5v0d10v5 vss gn nx vss} {x3 sky130_fd_pr__nfet_g5v0d10v5 nz gn vss vss} {x4 sky130_fd_pr__pfet_g5v0d10v5 px gp vdd vdd} {x5 sky130_fd_pr__pfet_g5v0d10v5 vdd gp px vdd}}
+
+test cell-devices-no-cell {a netlist without the subcircuit fails} -body {
+    measure::cell_devices [file join $standby cells.spice] nokit_cell
+} -returnCodes error -match glob -result {*has no subcircuit nokit_cell}
+
+test cell-devices-missing {a missing netlist fails} -body {
+    measure::cell_devices [file join $standby no_such.spice] gamux_ccii
+} -returnCodes error -match glob -result {no netlist*}
+
+test finger-current-known {the fingers of MNX either way round add up, without the Z finger or the other instance} -body {
+    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
+    list [format %.3f [expr {1e6 * [measure::finger_current $point xbench.xdut.xgain $devices gn vss nx]}]] \
+        [format %.3f [expr {1e6 * [measure::finger_current $point xbench.xdut.xgain $devices gp vdd px]}]] \
+        [format %.3f [expr {1e6 * [measure::finger_current $point xbench.xdut.xgain $devices gn vss nz]}]]
+} -result {70.000 70.000 1000.000}
+
+test finger-current-none {a gate that no device of the channel has fails} -body {
+    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
+    measure::finger_current $point xbench.xdut.xgain $devices gp vss nx
+} -returnCodes error -result {no device with its gate on gp joins nx and vss}
+
+test finger-current-no-vector {a finger whose current was not saved fails} -body {
+    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
+    measure::finger_current $point xbench.xdut.xbuffer $devices gn vss nx
+} -returnCodes error -match glob -result {the operating point has no current i(@m.xbench.xdut.xbuffer.x1.*}
+
+test finger-current-reversed {a finger that carries no current or a reversed one fails} -body {
+    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
+    dict set point i(@m.xbench.xdut.xgain.x2.msky130_fd_pr__nfet_g5v0d10v5\[id\]) -4e-5
+    measure::finger_current $point xbench.xdut.xgain $devices gn vss nx
+} -returnCodes error -result {x2 between nx and vss carries -4e-5 A, not a positive current}
+
+# Standby post script
+test standby-post-known {the post script prints both mains at each supply and the larger change} -body {
+    lassign [post_script standby.tcl $standby] status output
+    list $status [offset_figures $output] [string match "*larger change on mpx*" $output]
+} -result {0 {icell_corner_ua 500.0000 isb_mnx_3v0_ua 70.0000 isb_mpx_3v0_ua 70.0000 icell_3v0_ua 490.0000 isb_mnx_3v3_ua 73.0000 isb_mpx_3v3_ua 74.0000 icell_3v3_ua 500.0000 isb_mnx_3v6_ua 77.0000 isb_mpx_3v6_ua 80.0000 icell_3v6_ua 539.0000 isb_change_mnx_pct 10.0000 isb_change_mpx_pct 14.2857 isb_change_pct 14.2857 icell_change_pct 10.0000} 1}
+
+test standby-post-other-order {the larger change is taken when it is the NMOS main's} -body {
+    set folder [standby_variant standby_nmos standby_3.6.raw {4.2e-05 4.9e-05}]
+    lassign [post_script standby.tcl $folder] status output
+    list $status [dict get [offset_figures $output] isb_change_pct] [string match "*larger change on mnx*" $output]
+} -cleanup {
+    file delete -force $folder
+} -result {0 20.0000 1}
+
+test standby-post-falling {a current that falls with the supply counts as a change too} -body {
+    set folder [standby_variant standby_falling standby_3.6.raw {4.0e-05 2.8e-05}]
+    lassign [post_script standby.tcl $folder] status output
+    list $status [dict get [offset_figures $output] isb_change_mpx_pct] [dict get [offset_figures $output] isb_change_pct]
+} -cleanup {
+    file delete -force $folder
+} -result {0 20.0000 20.0000}
+
+test standby-post-missing {a run without its 3.6 V point fails} -body {
+    set folder [partial_case standby_missing $standby {cells.spice standby_corner.raw standby_3.0.raw standby_3.3.raw}]
+    post_failure standby.tcl $folder {*no raw file*standby_3.6.raw*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test standby-post-no-netlist {a run without the netlist that it included fails} -body {
+    set folder [partial_case standby_no_netlist $standby {standby_corner.raw standby_3.0.raw standby_3.3.raw standby_3.6.raw}]
+    post_failure standby.tcl $folder {*no netlist*cells.spice*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test standby-post-wrong-supply {a point taken at another supply than its name fails} -body {
+    set folder [standby_variant standby_supply standby_3.6.raw {3.600000000000000e+00 3.300000000000000e+00}]
+    post_failure standby.tcl $folder {*standby_3.6.raw has vdd at 3.3 V*}
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
 # Fail on any failed or skipped test
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 cleanupTests

@@ -18,14 +18,20 @@ proc measure::emit {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
 
-# Read a table of numbers written by wrdata
-proc measure::table {path {columns 0}} {
+# Read a whole file; what names it in the message when it is missing
+proc measure::read_file {path what} {
     if {![file readable $path]} {
-        error "no data file $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read a table of numbers written by wrdata
+proc measure::table {path {columns 0}} {
+    set text [measure::read_file $path "data file"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -1039,4 +1045,134 @@ proc measure::stage_offsets {low high gain} {
         vos_buffer_low_mv [expr {1e3 * $buffer_low}] \
         vos_buffer_high_mv [expr {1e3 * $buffer_high}] \
         handover_share_pct $share]
+}
+
+# Read an operating point that ngspice wrote as an ASCII raw file
+# Returns a dict from each vector's name, in lower case, to its value.
+proc measure::raw_point {path} {
+    set lines [split [measure::read_file $path "raw file"] \n]
+    set count -1
+    set points -1
+    set start -1
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set line [lindex $lines $k]
+        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} continue
+        if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points]} continue
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags] && [string trim $flags] ne "real"} {
+            error "$path holds $flags data, not real"
+        }
+        if {$line eq "Variables:"} {
+            set start [expr {$k + 1}]
+            break
+        }
+    }
+    if {$start < 0 || $count < 1} {
+        error "$path has no variable list"
+    }
+    if {$points != 1} {
+        error "$path holds $points points, not one operating point"
+    }
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        set fields [split [string trim [lindex $lines [expr {$start + $k}]]] \t]
+        if {[llength $fields] < 2 || [lindex $fields 0] ne $k} {
+            error "$path variable $k is garbled: '[lindex $lines [expr {$start + $k}]]'"
+        }
+        lappend names [string tolower [lindex $fields 1]]
+    }
+    if {[lindex $lines [expr {$start + $count}]] ne "Values:"} {
+        error "$path has no values after its $count variables"
+    }
+    set point {}
+    set first [expr {$start + $count + 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set name [lindex $names $k]
+        set fields [regexp -all -inline {\S+} [lindex $lines [expr {$first + $k}]]]
+        if {$k == 0} {
+            if {[llength $fields] != 2 || [lindex $fields 0] ne "0"} {
+                error "$path value of $name is garbled"
+            }
+            set fields [lrange $fields 1 end]
+        }
+        set value [lindex $fields 0]
+        if {[llength $fields] != 1 || ![string is double -strict $value] || $value != $value} {
+            error "$path value of $name is not a number: '[lindex $lines [expr {$first + $k}]]'"
+        }
+        dict set point $name [expr {double($value)}]
+    }
+    return $point
+}
+
+# Devices of one subcircuit in a SPICE netlist, continuation lines joined
+# Returns a list of {name model drain gate source body}, in lower case, for each
+# four-terminal device line (an X or M line whose sixth field names a kit MOSFET).
+proc measure::cell_devices {path cell} {
+    set text [measure::read_file $path netlist]
+    set cards {}
+    foreach line [split [string tolower $text] \n] {
+        if {[string index $line 0] eq "+"} {
+            if {[llength $cards] == 0} {
+                error "$path starts with a continuation line"
+            }
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    set inside 0
+    set found 0
+    set devices {}
+    set cell [string tolower $cell]
+    foreach card $cards {
+        set fields [regexp -all -inline {\S+} $card]
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $fields 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index [lindex $fields 0] 0] in {x m}
+                && [regexp {^sky130_fd_pr__[np]fet_} [lindex $fields 5]]} {
+            lappend devices [list [lindex $fields 0] [lindex $fields 5] {*}[lrange $fields 1 4]]
+        }
+    }
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    return $devices
+}
+
+# Drain current of one device made of fingers, from an operating point with every device's currents
+# The device is every MOSFET of the list whose gate is on gate and whose channel joins rail
+# and drain (either way round); instance is the subcircuit's path, as in xa.xb. ngspice's [id]
+# of a kit MOSFET is its channel current, positive in either orientation.
+proc measure::finger_current {point instance devices gate rail drain} {
+    set total 0.0
+    set fingers 0
+    foreach device $devices {
+        lassign $device name model d g s b
+        if {$g ne $gate} continue
+        if {!(($d eq $drain && $s eq $rail) || ($d eq $rail && $s eq $drain))} continue
+        set vector "i(@m.$instance.$name.m$model\[id\])"
+        if {![dict exists $point $vector]} {
+            error "the operating point has no current $vector"
+        }
+        set current [dict get $point $vector]
+        if {!($current > 0)} {
+            error "$name between $drain and $rail carries $current A, not a positive current"
+        }
+        set total [expr {$total + $current}]
+        incr fingers
+    }
+    if {$fingers == 0} {
+        error "no device with its gate on $gate joins $drain and $rail"
+    }
+    return $total
 }

@@ -1,29 +1,45 @@
-# Idle supply current and its drift with the supply
+# X-stage standby current and the conveyor's idle supply current, and their drift with the supply
 
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
 measure::run {
     set folder [measure::folder]
-    foreach {supply tag} {3.0 3v0 3.3 3v3 3.6 3v6} {
-        set rows [measure::table [file join $folder standby_$supply.txt] 3]
-        lassign [lindex $rows end] time level current
 
-        # Check that the run is at the intended supply and has settled
-        if {abs($level - $supply) > 1e-6} {
-            error "standby_$supply.txt ends at a supply of $level V"
+    # The gain conveyor's devices, from the netlist that the run included (schematic or extracted)
+    set devices [measure::cell_devices [file join $folder cells.spice] gamux_ccii]
+
+    # Whole idle current of the conveyor alone at the corner's own supply
+    set point [measure::raw_point [file join $folder standby_corner.raw]]
+    measure::emit icell_corner_ua [expr {-1e6 * [dict get $point i(vcell)]}]
+
+    foreach {supply tag} {3.0 3v0 3.3 3v3 3.6 3v6} {
+        set point [measure::raw_point [file join $folder standby_$supply.raw]]
+        foreach node {vdd vdd_cell} {
+            set level [dict get $point v($node)]
+            if {abs($level - $supply) > 1e-6} {
+                error "standby_$supply.raw has $node at $level V"
+            }
         }
-        set times [measure::column $rows 0]
-        set currents [measure::column $rows 2]
-        set early [measure::at $times $currents [expr {0.75 * $time}]]
-        if {abs($early - $current) > 0.01 * abs($current)} {
-            error "supply current at $supply V still moves, [expr {1e6 * $early}] to [expr {1e6 * $current}] uA"
-        }
-        set isb($tag) $current
-        measure::emit isb_${tag}_ua [expr {1e6 * $current}]
+
+        # Drain current of the gain conveyor's X-stage mains in the channel, and the whole
+        # supply current of the conveyor alone
+        set mnx($tag) [measure::finger_current $point xbench.xdut.xgain $devices gn vss nx]
+        set mpx($tag) [measure::finger_current $point xbench.xdut.xgain $devices gp vdd px]
+        set cell($tag) [expr {-[dict get $point i(vcell)]}]
+        measure::emit isb_mnx_${tag}_ua [expr {1e6 * $mnx($tag)}]
+        measure::emit isb_mpx_${tag}_ua [expr {1e6 * $mpx($tag)}]
+        measure::emit icell_${tag}_ua [expr {1e6 * $cell($tag)}]
     }
 
-    # Current at the corner's own supply
-    set rows [measure::table [file join $folder standby_corner.txt] 3]
-    measure::emit isb_corner_ua [expr {1e6 * [lindex $rows end 2]}]
-    measure::emit isb_change_pct [expr {100.0 * abs($isb(3v6) - $isb(3v0)) / $isb(3v0)}]
+    # Change from 3.0 to 3.6 V of each main, and the larger of the two
+    set changes {}
+    foreach name {mnx mpx} {
+        set change [expr {100.0 * abs([set ${name}(3v6)] - [set ${name}(3v0)]) / [set ${name}(3v0)]}]
+        measure::emit isb_change_${name}_pct $change
+        lappend changes $name $change
+    }
+    lassign [measure::worst max $changes] change name
+    puts "larger change on $name"
+    measure::emit isb_change_pct $change
+    measure::emit icell_change_pct [expr {100.0 * abs($cell(3v6) - $cell(3v0)) / $cell(3v0)}]
 }
