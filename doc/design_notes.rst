@@ -228,6 +228,21 @@ Copy error with Z away from X
    give 0.7% there at ss_hot and 1.1% at ff_cold, and a gain-2 copy slope of -0.47% (benches
    headroom and copy).
 
+X-stage standby that followed the supply
+   The X mains' standby rose 19.9% from 3.0 to 3.6 V at ss_cold (69.8 to 83.6 uA, bench standby,
+   extracted core), against the stretch row's 15%; the bench had printed the whole cell's current
+   (8.6%), which the input stage and bias legs dilute. MPBNA and MNBPA fed the replica stacks with
+   their drains at the fixed vbna and vbpa, so the replica current rose 3 to 3.6% with vdd, and
+   the translinear loops turn that into about 3.5 times as much standby. Both sources now have a
+   cascode (MPBNAC 90/0.5 on vcp, MNBPAC 72/0.75 on vcn). Cascodes sized like MPRC and MNRC left
+   MPBNA and MNBPA at their saturation voltage, the standby fell to 54 uA and still moved 12.5%
+   (schematic, conveyor alone); the wide cascodes leave them 48 and 51 mV above it at ss_cold,
+   and MPBNA and MNBPA grew to 17.2/2 and 4.3/2 to keep the standby at 3.3 V. The row reads 10.4%
+   at ss_cold, 9.0% at ff_cold, 7.7% at tt and 6.6% at ss_hot (bench standby, extracted core).
+   The rest is drain-induced barrier lowering in MNF and MPF, whose drain-source voltage follows
+   vdd. Floating pair and replicas at L = 2 um took 2.7 points more off (schematic) but add gate
+   capacitance on gp and gn, which the X loop's crossover cannot spare, so they stay at 1 um.
+
 Rows met after several attempts, and open rows
 ----------------------------------------------
 

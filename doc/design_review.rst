@@ -49,7 +49,9 @@ Findings of the plan review
        diode stacks. The floating NMOS has its own p-well.
      - Bench headroom prints vgs - vth of every X-stage device at every corner, through bench-level
        copies of each device; the floating pair has 0.20 to 0.21 V at tt. The stacks' own
-       overdrive target (0.1 V) is open, listed as ov_min.
+       overdrive target (0.1 V) is open, listed as ov_min. Bench standby prints the X mains'
+       drain current at 3.0 and 3.6 V at every corner: 10.4% at ss_cold, against 15%, once
+       cascodes hold the replica sources MPBNA and MNBPA (19.9% before).
    * - R4
      - Mismatch of the gain-2 ratio. Narrow res_high_po units give 1.1 to 4.8% 3-sigma, and the dc
        bench runs no samples.

@@ -12,13 +12,14 @@ set devices {
     MB0    n     4     2    1  ib     ib     vss   vss
     MBVP   n     4     2    1  vbp    ib     vss   vss
     MNBS   n     4     2    1  vbps   ib     vss   vss
-    MNBPA  n     4     2    1  vbpa   ib     vss   vss
+    MNBPA  n     4.3   2    1  nbpa   ib     vss   vss
     MNBCP  n     4     2    1  vcp    ib     vss   vss
     MNBCS  n     2     2    1  vcasp  ib     vss   vss
     MNKA   n     0.42  2    1  swn    ib     vss   vss
     MNTL   n     7.5   2    1  tn     ib     vss   vss
     MNCS   n     1     4    1  vcasn  vcasn  vss   vss
     MNRC   n     18.4  0.75 1  nr     vcn    nrc   vss
+    MNBPAC n     72    0.75 4  vbpa   vcn    nbpa  vss
     MNR1   n     17.25 1    1  nrc    nr     vss   vss
     MNCNT  n     8     0.75 1  vcn    vcn    cna   vss
     MNCNB  n     1.3   0.7  1  cna    vcn    vss   vss
@@ -45,7 +46,8 @@ set devices {
     MNF    niso  16    1    2  gp     vbna   gn    gn
     MPBVP  p     16    2    2  vbp    vbp    vdd   vdd
     MPBS   p     4     1    1  vbps   vbps   vdd   vdd
-    MPBNA  p     16    2    2  vbna   vbp    vdd   vdd
+    MPBNA  p     17.2  2    2  pbna   vbp    vdd   vdd
+    MPBNAC p     90    0.5  6  vbna   vcp    pbna  vdd
     MPBCN  p     16    2    2  vcn    vbp    vdd   vdd
     MPBCS  p     8     2    1  vcasn  vbp    vdd   vdd
     MPCPB  p     2.6   0.5  1  cpa    vcp    vdd   vdd
@@ -94,10 +96,10 @@ set devices {
 # devices only push the rest of a row to the right.
 set rows {
     {{abba MNX MNZ dummies} MNR1 {abba MNS1 MNS2} MB0 MBVP MNBS MNBPA MNBCP MNBCS MNCS MNKA MNCNB}
-    {{split MNXC MNZC dummies} MNRC MNCNT {split MNC1 MNC2} MNSB1 MNSB2 MNSBD MNSWT MNSWD MNSWM MNTL {abba MNI1 MNI2 dummies} MNSW MNVD}
+    {{split MNXC MNZC dummies} MNRC MNCNT MNBPAC {split MNC1 MNC2} MNSB1 MNSB2 MNSBD MNSWT MNSWD MNSWM MNTL {abba MNI1 MNI2 dummies} MNSW MNVD}
     {MNR2 MNF MNF2 MPF MPF2 MPCPT MPCPB MPCS MPBCS RCP RCN CCP CCN RSW1 RSW2}
     {{split MPXC MPZC dummies 4} MPRC MPR2 {split MPC1 MPC2} MPSWD MPSWT MPTL MPSWM {abba MPI1 MPI2 dummies} MPSW}
-    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPSB1 MPSB2 MPSBD MPKA MPVD MPBVP MPBS MPBNA MPBCN}
+    {{abba MPX MPZ dummies} MPR1 {abba MPS1 MPS2} MPSB1 MPSB2 MPSBD MPKA MPVD MPBVP MPBS MPBNA MPBNAC MPBCN}
 }
 
 # Ports, in the schematic's order

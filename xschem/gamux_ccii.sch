@@ -55,16 +55,16 @@ C {lab_pin.sym} 20 1070 0 1 {name=l19 lab=vbps}
 C {lab_pin.sym} 20 1040 0 1 {name=l20 lab=vdd}
 T {MPBS W/L 4/1 nf 1} -130 1090 0 0 0.25 0.25 {}
 T {summing reference, 13:1 into MPS1 and MPS2} -130 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MNBPA L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MNBPA L=2 W=4.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 1300 0 0 {name=l21 lab=ib}
-C {lab_pin.sym} 20 1270 0 1 {name=l22 lab=vbpa}
+C {lab_pin.sym} 20 1270 0 1 {name=l22 lab=nbpa}
 C {lab_pin.sym} 20 1330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l24 lab=vss}
-T {MNBPA W/L 4/2 nf 1} -130 1350 0 0 0.25 0.25 {}
-T {10 uA through the PMOS replica stack} -130 1372 0 0 0.2 0.2 {}
+T {MNBPA W/L 4.3/2 nf 1} -130 1350 0 0 0.25 0.25 {}
+T {10 uA through MNBPAC into the PMOS replica stack} -130 1372 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1560 0 0 {name=MNBCP L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,16 +86,16 @@ C {lab_pin.sym} 20 1820 0 1 {name=l32 lab=vss}
 T {MNBCS W/L 2/2 nf 1} -130 1870 0 0 0.25 0.25 {}
 T {5 uA through the summing cascode bias} -130 1892 0 0 0.2 0.2 {}
 T {Class-AB replica stacks} 500 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 0 0 0 {name=MPBNA L=2 W=16 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 0 0 0 {name=MPBNA L=2 W=17.2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 0 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 580 -30 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 580 30 0 1 {name=l35 lab=vbna}
+C {lab_pin.sym} 580 30 0 1 {name=l35 lab=pbna}
 C {lab_pin.sym} 580 0 0 1 {name=l36 lab=vdd}
-T {MPBNA W/L 16/2 nf 2} 430 50 0 0 0.25 0.25 {}
-T {10 uA through the NMOS replica stack} 430 72 0 0 0.2 0.2 {}
+T {MPBNA W/L 17.2/2 nf 2} 430 50 0 0 0.25 0.25 {}
+T {10 uA through MPBNAC into the NMOS replica stack} 430 72 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 260 0 0 {name=MNR2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ C {lab_pin.sym} 580 750 0 1 {name=l46 lab=nrc}
 C {lab_pin.sym} 580 810 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 580 780 0 1 {name=l48 lab=vss}
 T {MNR1 W/L 17.25/1 nf 1} 430 830 0 0 0.25 0.25 {}
-T {MNX replica at 1/11.6, 76 uA standby at tt} 430 852 0 0 0.2 0.2 {}
+T {MNX replica at 1/11.6, 79 uA standby at tt} 430 852 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1040 0 0 {name=MPR1 L=1 W=41.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 580 1010 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 580 1070 0 1 {name=l51 lab=prc}
 C {lab_pin.sym} 580 1040 0 1 {name=l52 lab=vdd}
 T {MPR1 W/L 41.4/1 nf 2} 430 1090 0 0 0.25 0.25 {}
-T {MPX replica at 1/11.6, 75 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
+T {MPX replica at 1/11.6, 79 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPRC L=0.5 W=24.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,6 +156,28 @@ C {lab_pin.sym} 580 1590 0 1 {name=l59 lab=vbpa}
 C {lab_pin.sym} 580 1560 0 1 {name=l60 lab=pr}
 T {MPR2 W/L 12/1 nf 2} 430 1610 0 0 0.25 0.25 {}
 T {MPF replica, 10 uA} 430 1632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1820 0 0 {name=MPBNAC L=0.5 W=90 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 1820 0 0 {name=l289 lab=vcp}
+C {lab_pin.sym} 580 1790 0 1 {name=l290 lab=pbna}
+C {lab_pin.sym} 580 1850 0 1 {name=l291 lab=vbna}
+C {lab_pin.sym} 580 1820 0 1 {name=l292 lab=vdd}
+T {MPBNAC W/L 90/0.5 nf 6} 430 1870 0 0 0.25 0.25 {}
+T {cascode of MPBNA, wide so that MPBNA keeps 45 mV over its saturation voltage} 430 1892 0 0 0.2 0.2 {}
+T {at ss_cold; holds the replica current as vdd moves} 430 1910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 2080 0 0 {name=MNBPAC L=0.75 W=72 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 2080 0 0 {name=l293 lab=vcn}
+C {lab_pin.sym} 580 2050 0 1 {name=l294 lab=vbpa}
+C {lab_pin.sym} 580 2110 0 1 {name=l295 lab=nbpa}
+C {lab_pin.sym} 580 2080 0 1 {name=l296 lab=vss}
+T {MNBPAC W/L 72/0.75 nf 4} 430 2130 0 0 0.25 0.25 {}
+T {cascode of MNBPA, wide so that MNBPA keeps 50 mV over its saturation voltage} 430 2152 0 0 0.2 0.2 {}
+T {at ss_cold; holds the replica current as vdd moves} 430 2170 0 0 0.2 0.2 {}
 T {Cascode bias} 1060 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 0 0 0 {name=MPBCN L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
