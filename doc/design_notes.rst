@@ -236,12 +236,36 @@ X-stage standby that followed the supply
    the translinear loops turn that into about 3.5 times as much standby. Both sources now have a
    cascode (MPBNAC 90/0.5 on vcp, MNBPAC 72/0.75 on vcn). Cascodes sized like MPRC and MNRC left
    MPBNA and MNBPA at their saturation voltage, the standby fell to 54 uA and still moved 12.5%
-   (schematic, conveyor alone); the wide cascodes leave them 48 and 51 mV above it at ss_cold,
-   and MPBNA and MNBPA grew to 17.2/2 and 4.3/2 to keep the standby at 3.3 V. The row reads 10.4%
-   at ss_cold, 9.0% at ff_cold, 7.7% at tt and 6.6% at ss_hot (bench standby, extracted core).
-   The rest is drain-induced barrier lowering in MNF and MPF, whose drain-source voltage follows
-   vdd. Floating pair and replicas at L = 2 um took 2.7 points more off (schematic) but add gate
-   capacitance on gp and gn, which the X loop's crossover cannot spare, so they stay at 1 um.
+   (schematic, conveyor alone); the wide cascodes leave them about 50 mV above it at ss_cold. The
+   row reads 10.4% at ss_cold, 9.0% at ff_cold, 7.7% at tt and 6.7% at ss_hot (bench standby,
+   extracted core). The rest is drain-induced barrier lowering in MNF and MPF, whose drain-source
+   voltage follows vdd. Floating pair and replicas at L = 2 um took 2.7 points more off
+   (schematic) but add gate capacitance on gp and gn, which the X loop's crossover cannot spare,
+   so they stay at 1 um.
+
+   Without the old sources' rise, the standby no longer sits lower at 3.0 V than at 3.6 V, and
+   MPBNA and MNBPA set it alone. The gain-1 bandwidth at ss_hot falls as the standby rises, and
+   the overshoot into 2 pF alone at ff, 3.0 V, -40 C and the gain-4 over gain-1 ratio at ff,
+   3.0 V, 125 C rise as it falls (extracted core, benches ac and overshoot, signoff sim):
+
+   =================  ==========================  ===========  =========  =====
+   MPBNA, MNBPA       Standby at tt, 3.3 V        Gain 1       Overshoot  Ratio
+   =================  ==========================  ===========  =========  =====
+   16/2, 4/2 (old)    uncascoded                  20.7 MHz     9.16%      0.817
+   17.2/2, 4.3/2      79.3 uA                     20.10 MHz    9.05%      0.824
+   16.8/2, 4.2/2      74.4 uA                     20.73 MHz    9.94%      0.783
+   17/2, 4.25/2       76.8 uA                     20.40 MHz    9.49%      0.803
+   =================  ==========================  ===========  =========  =====
+
+   The first row comes from the clean-clone sign-off run of 3127cb2, the second from that of
+   c8c35f7. The last sizes are kept, which leave each of the three rows 2% or more of margin.
+
+   The mismatch rows moved in the sign-off run of c8c35f7 (gain-2 error -3.65% against -2.79%),
+   because the drawn cell's devices are numbered anew and each sample draws other values. With
+   the same draws, the old circuit with MPBNAC and MNBPAC present but shorted against the kept
+   sizes, 30 samples at tt on the schematic read -2.890 and -2.893% (gain-2 error), -1.924 and
+   -1.925% (handover share), 2.39 and 2.44% (gain-1 slope) and 24.7 and 24.5 mV (gain-4 offset)
+   (bench offset, signoff sim).
 
 Rows met after several attempts, and open rows
 ----------------------------------------------

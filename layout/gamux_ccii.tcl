@@ -12,7 +12,7 @@ set devices {
     MB0    n     4     2    1  ib     ib     vss   vss
     MBVP   n     4     2    1  vbp    ib     vss   vss
     MNBS   n     4     2    1  vbps   ib     vss   vss
-    MNBPA  n     4.3   2    1  nbpa   ib     vss   vss
+    MNBPA  n     4.25  2    1  nbpa   ib     vss   vss
     MNBCP  n     4     2    1  vcp    ib     vss   vss
     MNBCS  n     2     2    1  vcasp  ib     vss   vss
     MNKA   n     0.42  2    1  swn    ib     vss   vss
@@ -46,7 +46,7 @@ set devices {
     MNF    niso  16    1    2  gp     vbna   gn    gn
     MPBVP  p     16    2    2  vbp    vbp    vdd   vdd
     MPBS   p     4     1    1  vbps   vbps   vdd   vdd
-    MPBNA  p     17.2  2    2  pbna   vbp    vdd   vdd
+    MPBNA  p     17    2    2  pbna   vbp    vdd   vdd
     MPBNAC p     90    0.5  6  vbna   vcp    pbna  vdd
     MPBCN  p     16    2    2  vcn    vbp    vdd   vdd
     MPBCS  p     8     2    1  vcasn  vbp    vdd   vdd

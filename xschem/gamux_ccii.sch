@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l19 lab=vbps}
 C {lab_pin.sym} 20 1040 0 1 {name=l20 lab=vdd}
 T {MPBS W/L 4/1 nf 1} -130 1090 0 0 0.25 0.25 {}
 T {summing reference, 13:1 into MPS1 and MPS2} -130 1112 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MNBPA L=2 W=4.3 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MNBPA L=2 W=4.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -63,7 +63,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 20 1270 0 1 {name=l22 lab=nbpa}
 C {lab_pin.sym} 20 1330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l24 lab=vss}
-T {MNBPA W/L 4.3/2 nf 1} -130 1350 0 0 0.25 0.25 {}
+T {MNBPA W/L 4.25/2 nf 1} -130 1350 0 0 0.25 0.25 {}
 T {10 uA through MNBPAC into the PMOS replica stack} -130 1372 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1560 0 0 {name=MNBCP L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 20 1820 0 1 {name=l32 lab=vss}
 T {MNBCS W/L 2/2 nf 1} -130 1870 0 0 0.25 0.25 {}
 T {5 uA through the summing cascode bias} -130 1892 0 0 0.2 0.2 {}
 T {Class-AB replica stacks} 500 -140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 0 0 0 {name=MPBNA L=2 W=17.2 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 0 0 0 {name=MPBNA L=2 W=17 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 540 0 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 580 -30 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 580 30 0 1 {name=l35 lab=pbna}
 C {lab_pin.sym} 580 0 0 1 {name=l36 lab=vdd}
-T {MPBNA W/L 17.2/2 nf 2} 430 50 0 0 0.25 0.25 {}
+T {MPBNA W/L 17/2 nf 2} 430 50 0 0 0.25 0.25 {}
 T {10 uA through MPBNAC into the NMOS replica stack} 430 72 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 260 0 0 {name=MNR2 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ C {lab_pin.sym} 580 750 0 1 {name=l46 lab=nrc}
 C {lab_pin.sym} 580 810 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 580 780 0 1 {name=l48 lab=vss}
 T {MNR1 W/L 17.25/1 nf 1} 430 830 0 0 0.25 0.25 {}
-T {MNX replica at 1/11.6, 79 uA standby at tt} 430 852 0 0 0.2 0.2 {}
+T {MNX replica at 1/11.6, 77 uA standby at tt} 430 852 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1040 0 0 {name=MPR1 L=1 W=41.4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 580 1010 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 580 1070 0 1 {name=l51 lab=prc}
 C {lab_pin.sym} 580 1040 0 1 {name=l52 lab=vdd}
 T {MPR1 W/L 41.4/1 nf 2} 430 1090 0 0 0.25 0.25 {}
-T {MPX replica at 1/11.6, 79 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
+T {MPX replica at 1/11.6, 77 uA standby at tt} 430 1112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1300 0 0 {name=MPRC L=0.5 W=24.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
