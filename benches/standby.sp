@@ -45,7 +45,7 @@ if $same = 0
   echo "Error: the operating point at the corner's supply made no plot"
   quit 1
 end
-write standby_corner.raw
+write standby_corner.op
 foreach supply 3.0 3.3 3.6
   alterparam vdd = $supply
   reset
@@ -56,7 +56,7 @@ foreach supply 3.0 3.3 3.6
     echo "Error: the operating point at $supply V made no plot"
     quit 1
   end
-  write standby_{$supply}.raw
+  write standby_{$supply}.op
 end
 .endc
 .end

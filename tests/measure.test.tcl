@@ -1255,39 +1255,39 @@ proc write_text {path text} {
 }
 # Copy the standby case, with one raw file's text changed by a string map
 proc standby_variant {name file map} {
-    set folder [partial_case $name $::standby {cells.spice standby_corner.raw standby_3.0.raw standby_3.3.raw standby_3.6.raw}]
+    set folder [partial_case $name $::standby {cells.spice standby_corner.op standby_3.0.op standby_3.3.op standby_3.6.op}]
     set path [file join $folder $file]
     write_text $path [string map $map [read_text $path]]
     return $folder
 }
 
 test raw-point-known {an operating point reads as a dict of every vector, names in lower case} -body {
-    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set point [measure::raw_point [file join $standby standby_3.0.op]]
     list [dict size $point] [dict get $point v(vdd)] [dict get $point i(vcell)] \
         [dict get $point i(@m.xbench.xdut.xgain.x2.msky130_fd_pr__nfet_g5v0d10v5\[id\])]
 } -result {9 3.0 -0.00049 4e-5}
 
 test raw-point-missing {a missing raw file fails} -body {
-    measure::raw_point [file join $standby no_such.raw]
+    measure::raw_point [file join $standby no_such.op]
 } -returnCodes error -match glob -result {no raw file*}
 
 test raw-point-garbled {a value that is no number fails} -body {
-    set folder [standby_variant raw_garbled standby_3.0.raw {-4.900000000000000e-04 abc}]
-    measure::raw_point [file join $folder standby_3.0.raw]
+    set folder [standby_variant raw_garbled standby_3.0.op {-4.900000000000000e-04 abc}]
+    measure::raw_point [file join $folder standby_3.0.op]
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*value of i(vcell) is not a number*}
 
 test raw-point-sweep {a raw file of more than one point fails} -body {
-    set folder [standby_variant raw_sweep standby_3.0.raw {{No. Points: 1} {No. Points: 2}}]
-    measure::raw_point [file join $folder standby_3.0.raw]
+    set folder [standby_variant raw_sweep standby_3.0.op {{No. Points: 1} {No. Points: 2}}]
+    measure::raw_point [file join $folder standby_3.0.op]
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*holds 2 points, not one operating point}
 
 test raw-point-short {a raw file that ends before its last value fails} -body {
-    set folder [partial_case raw_short $standby {standby_3.0.raw}]
-    set path [file join $folder standby_3.0.raw]
+    set folder [partial_case raw_short $standby {standby_3.0.op}]
+    set path [file join $folder standby_3.0.op]
     set lines [split [string trimright [read_text $path]] \n]
     write_text $path [join [lrange $lines 0 end-2] \n]
     measure::raw_point $path
@@ -1296,8 +1296,8 @@ test raw-point-short {a raw file that ends before its last value fails} -body {
 } -returnCodes error -match glob -result {*is not a number: ''}
 
 test raw-point-complex {an ac or noise raw file of complex values fails} -body {
-    set folder [standby_variant raw_complex standby_3.0.raw {{Flags: real} {Flags: complex}}]
-    measure::raw_point [file join $folder standby_3.0.raw]
+    set folder [standby_variant raw_complex standby_3.0.op {{Flags: real} {Flags: complex}}]
+    measure::raw_point [file join $folder standby_3.0.op]
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*holds complex data, not real}
@@ -1315,7 +1315,7 @@ test cell-devices-missing {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {no netlist*}
 
 test finger-current-known {the fingers of MNX either way round add up, without the Z finger or the other instance} -body {
-    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set point [measure::raw_point [file join $standby standby_3.0.op]]
     set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
     list [format %.3f [expr {1e6 * [measure::finger_current $point xbench.xdut.xgain $devices gn vss nx]}]] \
         [format %.3f [expr {1e6 * [measure::finger_current $point xbench.xdut.xgain $devices gp vdd px]}]] \
@@ -1323,19 +1323,19 @@ test finger-current-known {the fingers of MNX either way round add up, without t
 } -result {70.000 70.000 1000.000}
 
 test finger-current-none {a gate that no device of the channel has fails} -body {
-    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set point [measure::raw_point [file join $standby standby_3.0.op]]
     set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
     measure::finger_current $point xbench.xdut.xgain $devices gp vss nx
 } -returnCodes error -result {no device with its gate on gp joins nx and vss}
 
 test finger-current-no-vector {a finger whose current was not saved fails} -body {
-    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set point [measure::raw_point [file join $standby standby_3.0.op]]
     set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
     measure::finger_current $point xbench.xdut.xbuffer $devices gn vss nx
 } -returnCodes error -match glob -result {the operating point has no current i(@m.xbench.xdut.xbuffer.x1.*}
 
 test finger-current-reversed {a finger that carries no current or a reversed one fails} -body {
-    set point [measure::raw_point [file join $standby standby_3.0.raw]]
+    set point [measure::raw_point [file join $standby standby_3.0.op]]
     set devices [measure::cell_devices [file join $standby cells.spice] gamux_ccii]
     dict set point i(@m.xbench.xdut.xgain.x2.msky130_fd_pr__nfet_g5v0d10v5\[id\]) -4e-5
     measure::finger_current $point xbench.xdut.xgain $devices gn vss nx
@@ -1348,7 +1348,7 @@ test standby-post-known {the post script prints both mains at each supply and th
 } -result {0 {icell_corner_ua 500.0000 isb_mnx_3v0_ua 70.0000 isb_mpx_3v0_ua 70.0000 icell_3v0_ua 490.0000 isb_mnx_3v3_ua 73.0000 isb_mpx_3v3_ua 74.0000 icell_3v3_ua 500.0000 isb_mnx_3v6_ua 77.0000 isb_mpx_3v6_ua 80.0000 icell_3v6_ua 539.0000 isb_change_mnx_pct 10.0000 isb_change_mpx_pct 14.2857 isb_change_pct 14.2857 icell_change_pct 10.0000} 1}
 
 test standby-post-other-order {the larger change is taken when it is the NMOS main's} -body {
-    set folder [standby_variant standby_nmos standby_3.6.raw {4.2e-05 4.9e-05}]
+    set folder [standby_variant standby_nmos standby_3.6.op {4.2e-05 4.9e-05}]
     lassign [post_script standby.tcl $folder] status output
     list $status [dict get [offset_figures $output] isb_change_pct] [string match "*larger change on mnx*" $output]
 } -cleanup {
@@ -1356,7 +1356,7 @@ test standby-post-other-order {the larger change is taken when it is the NMOS ma
 } -result {0 20.0000 1}
 
 test standby-post-falling {a current that falls with the supply counts as a change too} -body {
-    set folder [standby_variant standby_falling standby_3.6.raw {4.0e-05 2.8e-05}]
+    set folder [standby_variant standby_falling standby_3.6.op {4.0e-05 2.8e-05}]
     lassign [post_script standby.tcl $folder] status output
     list $status [dict get [offset_figures $output] isb_change_mpx_pct] [dict get [offset_figures $output] isb_change_pct]
 } -cleanup {
@@ -1364,22 +1364,22 @@ test standby-post-falling {a current that falls with the supply counts as a chan
 } -result {0 20.0000 20.0000}
 
 test standby-post-missing {a run without its 3.6 V point fails} -body {
-    set folder [partial_case standby_missing $standby {cells.spice standby_corner.raw standby_3.0.raw standby_3.3.raw}]
-    post_failure standby.tcl $folder {*no raw file*standby_3.6.raw*}
+    set folder [partial_case standby_missing $standby {cells.spice standby_corner.op standby_3.0.op standby_3.3.op}]
+    post_failure standby.tcl $folder {*no raw file*standby_3.6.op*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
 
 test standby-post-no-netlist {a run without the netlist that it included fails} -body {
-    set folder [partial_case standby_no_netlist $standby {standby_corner.raw standby_3.0.raw standby_3.3.raw standby_3.6.raw}]
+    set folder [partial_case standby_no_netlist $standby {standby_corner.op standby_3.0.op standby_3.3.op standby_3.6.op}]
     post_failure standby.tcl $folder {*no netlist*cells.spice*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
 
 test standby-post-wrong-supply {a point taken at another supply than its name fails} -body {
-    set folder [standby_variant standby_supply standby_3.6.raw {3.600000000000000e+00 3.300000000000000e+00}]
-    post_failure standby.tcl $folder {*standby_3.6.raw has vdd at 3.3 V*}
+    set folder [standby_variant standby_supply standby_3.6.op {3.600000000000000e+00 3.300000000000000e+00}]
+    post_failure standby.tcl $folder {*standby_3.6.op has vdd at 3.3 V*}
 } -cleanup {
     file delete -force $folder
 } -result {1 1}

@@ -9,15 +9,15 @@ measure::run {
     set devices [measure::cell_devices [file join $folder cells.spice] gamux_ccii]
 
     # Whole idle current of the conveyor alone at the corner's own supply
-    set point [measure::raw_point [file join $folder standby_corner.raw]]
+    set point [measure::raw_point [file join $folder standby_corner.op]]
     measure::emit icell_corner_ua [expr {-1e6 * [dict get $point i(vcell)]}]
 
     foreach {supply tag} {3.0 3v0 3.3 3v3 3.6 3v6} {
-        set point [measure::raw_point [file join $folder standby_$supply.raw]]
+        set point [measure::raw_point [file join $folder standby_$supply.op]]
         foreach node {vdd vdd_cell} {
             set level [dict get $point v($node)]
             if {abs($level - $supply) > 1e-6} {
-                error "standby_$supply.raw has $node at $level V"
+                error "standby_$supply.op has $node at $level V"
             }
         }
 
