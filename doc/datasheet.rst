@@ -28,7 +28,7 @@ core comes from their extracted layouts (capacitance only).
 
 .. figure:: plots/gamux_ccii.png
 
-   The drawn conveyor, gamux_ccii (147.9 x 142.9 um), drawn by ``make plots-layout`` from the
+   The drawn conveyor, gamux_ccii (147.9 x 141.8 um), drawn by ``make plots-layout`` from the
    layout that ``make layout`` writes.
 
 .. figure:: plots/gamux_rarray.png
@@ -123,7 +123,7 @@ Settling
 The channel's output slews at the tail current of the conveyor's X loop over its compensation
 capacitance, and after the slew its Z copy carries a tail that decays with a time constant of
 about 20 ns at tt and 23 ns at ss_hot (block deck of the model bench, gain 1, in the sign-off
-run of 3127cb2). A full-scale channel change at gain 1 (in0 at vcm - 1.2 V, in1 at vcm + 1.2 V,
+run of 5f3e8ac). A full-scale channel change at gain 1 (in0 at vcm - 1.2 V, in1 at vcm + 1.2 V,
 sel0 rising and then falling) is therefore the slowest case. It is simulated on transistors at
 every corner (bench change), and the model runs the same change at the same corner (bench model).
 The table gives the slower of the rising and the falling change, to 0.1% of the 2.4 V step, from

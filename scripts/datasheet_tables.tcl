@@ -252,7 +252,7 @@ set sheet::results {
     {"Full-scale channel change at gain 1, settling to 0.1% (project row)" channel_change_settling gamux "extracted, bench change"}
     {"Supply current, 3.3 V, 27 C" supply_current gamux "extracted, bench idd"}
     {"Input offset at gain 4, 3-sigma (stretch)" offset gamux "extracted, bench offset"}
-    {"Standby change from 3.0 to 3.6 V (stretch)" standby_drift gamux "extracted, bench standby"}
+    {"X-stage standby change from 3.0 to 3.6 V (stretch)" standby_drift gamux "extracted, bench standby"}
     {"Channel scan, 12 states, from the sequencer through the level shifters" scan gamux "extracted, bench scan"}
     {"Phase margin, gain stage" stability_gain_stage gamux "extracted, bench stab"}
     {"Phase margin, buffer over its swing" stability_buffer gamux "extracted, bench stab"}

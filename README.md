@@ -13,42 +13,42 @@ GAMUX is one channel of a 3.3 V data-acquisition front end on SKY130 g5v0d10v5 d
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 3127cb2, which exited 0: gamux SIGNOFF OPEN, with only the mismatch, window-bandwidth and channel-change rows of `signoff/pending` failing, every planted fault caught (three in gamux, one in gamux_core), and gamux_core SIGNOFF PASS. That run took 84 minutes 49 seconds of wall time on an 8-core machine with an empty HOME while `make crossings` and the model records of the same tree shared the machine, so it does not give CI's own time. The runs of its gamux configuration add up to about 370 minutes of ngspice time (each run timed from its deck to its log, some of them slowed by the shared machine), of which bench overshoot takes 25, so CI needs well over the 30 minutes that it aims at on 8 cores. The datasheet's tables in `doc/tables/` were written from that run by `make datasheet`. The channel rows are on the extracted core: gamux_ccii and gamux_rarray are simulated from their drawn layouts (capacitance only), the multiplexer, the decoder, the bias block and the level shifters from their schematics. The model rows compare the Verilog-A model, whose parameters come from block decks on the same cells, with that transistor channel. The worst corner is named; the rows taken at every crossing of 3.0 and 3.6 V with -40 and 125 C name the crossing, and their tt column is the worst of tt's four crossings. Rows that are not met are listed, with their reasons, in `signoff/pending`. signoff's own tables say "on the schematic" for every row whose bench holds a cell simulated from its schematic, which every channel bench does.
+The figures below come from the sign-off run of `.ci/run` (`make check`) on a clean clone of commit 5f3e8ac, which exited 0: gamux SIGNOFF OPEN, with only the mismatch, window-bandwidth and channel-change rows of `signoff/pending` failing, every planted fault caught (three in gamux, one in gamux_core), and gamux_core SIGNOFF PASS. That run took 78 minutes 45 seconds of wall time on an 8-core machine with an empty HOME while `make crossings` and the model records of the same tree shared the machine for its first half hour, so it does not give CI's own time. The runs of its gamux configuration add up to about 355 minutes of ngspice time (each run timed from its deck to its log, some of them slowed by the shared machine), of which bench stab takes 58, offset 50, overshoot 22 and standby 8, so CI needs well over the 30 minutes that it aims at on 8 cores. The datasheet's tables in `doc/tables/` were written from that run by `make datasheet`. The channel rows are on the extracted core: gamux_ccii and gamux_rarray are simulated from their drawn layouts (capacitance only), the multiplexer, the decoder, the bias block and the level shifters from their schematics. The model rows compare the Verilog-A model, whose parameters come from block decks on the same cells, with that transistor channel. The worst corner is named; the rows taken at every crossing of 3.0 and 3.6 V with -40 and 125 C name the crossing, and their tt column is the worst of tt's four crossings. Rows that are not met are listed, with their reasons, in `signoff/pending`. signoff's own tables say "on the schematic" for every row whose bench holds a cell simulated from its schematic, which every channel bench does.
 
 | Row | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
-| Bandwidth at gain 1 | at least 20 MHz | 29.0 MHz | 20.7 MHz (ss_hot) | met | extracted, bench ac |
-| Bandwidth at gain 2 | at least 20 MHz | 31.2 MHz | 22.9 MHz (ss_hot) | met | extracted, bench ac |
-| Bandwidth at gain 4 | at least 20 MHz | 39.6 MHz | 30.3 MHz (ss_hot) | met | extracted, bench ac |
-| Gain-4 over gain-1 bandwidth | at least 0.75 | 1.37 | 1.20 (ff_cold) | met | extracted, bench ac |
-| Bandwidth at gain 1, every crossing of 3.0 and 3.6 V with -40 and 125 C (project row) | at least 20 MHz | 26.8 MHz | 20.5 MHz (ss, 3.6 V, 125 C) | met | extracted, bench ac |
-| Bandwidth at gain 2, every crossing (project row) | at least 20 MHz | 27.7 MHz | 22.9 MHz (ss, 3.0 V, 125 C) | met | extracted, bench ac |
-| Bandwidth at gain 4, every crossing (project row) | at least 20 MHz | 30.7 MHz | 30.3 MHz (ss, 3.0 V, 125 C) | met | extracted, bench ac |
-| Gain-4 over gain-1 bandwidth, every crossing (project row) | at least 0.75 | 1.12 | 0.82 (ff, 3.0 V, 125 C) | met | extracted, bench ac |
-| DC gain error at gain 2 | at most 2% | 0.67% | 0.80% (ff_cold) | met | extracted, bench dc |
-| Gain-2 error, mean and 3-sigma over 30 mismatch samples (project row) | within 2% | -2.79% to +1.48% | tt only | open | extracted, bench offset |
-| THD, 1 MHz, 2.4 Vpp out, gain 2, 3.0 V | at most -40 dBc | -45.1 dBc | -41.3 dBc (ss_hot) | met | extracted, bench thd |
+| Bandwidth at gain 1 | at least 20 MHz | 29.0 MHz | 20.4 MHz (ss_hot) | met | extracted, bench ac |
+| Bandwidth at gain 2 | at least 20 MHz | 31.0 MHz | 22.4 MHz (ss_hot) | met | extracted, bench ac |
+| Bandwidth at gain 4 | at least 20 MHz | 39.3 MHz | 29.8 MHz (ss_hot) | met | extracted, bench ac |
+| Gain-4 over gain-1 bandwidth | at least 0.75 | 1.35 | 1.17 (ff_cold) | met | extracted, bench ac |
+| Bandwidth at gain 1, every crossing of 3.0 and 3.6 V with -40 and 125 C (project row) | at least 20 MHz | 27.3 MHz | 20.4 MHz (ss, 3.0 V, 125 C) | met | extracted, bench ac |
+| Bandwidth at gain 2, every crossing (project row) | at least 20 MHz | 27.4 MHz | 22.4 MHz (ss, 3.0 V, 125 C) | met | extracted, bench ac |
+| Bandwidth at gain 4, every crossing (project row) | at least 20 MHz | 30.5 MHz | 29.8 MHz (ss, 3.0 V, 125 C) | met | extracted, bench ac |
+| Gain-4 over gain-1 bandwidth, every crossing (project row) | at least 0.75 | 1.12 | 0.80 (ff, 3.0 V, 125 C) | met | extracted, bench ac |
+| DC gain error at gain 2 | at most 2% | 0.65% | 0.75% (ff_cold) | met | extracted, bench dc |
+| Gain-2 error, mean and 3-sigma over 30 mismatch samples (project row) | within 2% | -3.66% to +1.89% | tt only | open | extracted, bench offset |
+| THD, 1 MHz, 2.4 Vpp out, gain 2, 3.0 V | at most -40 dBc | -45.1 dBc | -41.2 dBc (ss_hot) | met | extracted, bench thd |
 | Off-channel isolation at 10 MHz, gain 4 | at least 50 dB | 110.4 dB | 107.2 dB (ss_hot) | met | extracted, bench iso |
-| Step overshoot at gain 1, 0.1 V and 1 V steps about vcm into 10 kohm and 2 pF | at most 10% | 4.7% | 6.7% (ff_cold) | met | extracted, bench step |
-| Step overshoot at gain 1, 20 mV steps at vcm and near vcm + 1.1 V into 2 pF alone, every crossing (project row) | at most 10% | 8.9% | 9.2% (ff, 3.0 V, -40 C) | met | extracted, bench overshoot |
-| Supply current, 3.3 V, 27 C | at most 3.4 mA | 1.35 mA | tt only | met | extracted, bench idd |
-| Input offset at gain 4, 3-sigma (stretch) | at most 15 mV | -30.5 to +25.3 mV | tt only | missed | extracted, bench offset |
-| Standby change from 3.0 to 3.6 V (stretch) | at most 15% | 6.2% | 8.6% (ss_cold) | met | extracted, bench standby |
+| Step overshoot at gain 1, 0.1 V and 1 V steps about vcm into 10 kohm and 2 pF | at most 10% | 4.81% | 7.19% (ff_cold) | met | extracted, bench step |
+| Step overshoot at gain 1, 20 mV steps at vcm and near vcm + 1.1 V into 2 pF alone, every crossing (project row) | at most 10% | 8.61% | 9.49% (ff, 3.0 V, -40 C) | met | extracted, bench overshoot |
+| Supply current, 3.3 V, 27 C | at most 3.4 mA | 1.34 mA | tt only | met | extracted, bench idd |
+| Input offset at gain 4, 3-sigma (stretch) | at most 15 mV | -23.54 mV to +24.93 mV | tt only | missed | extracted, bench offset |
+| X-stage standby change from 3.0 to 3.6 V (stretch) | at most 15% | 7.67% | 10.4% (ss_cold) | met | extracted, bench standby |
 | Channel scan, 12 states, from the sequencer through the level shifters | no wrong state | 0 | 0 (every corner) | met | extracted, bench scan |
-| Phase margin, gain stage | at least 60 deg | 65.7 deg | 63.0 deg (ff_cold) | met | extracted, bench stab |
-| Phase margin, buffer over its swing | at least 60 deg | 75.6 deg | 66.6 deg (ff_cold) | met | extracted, bench stab |
-| Phase margin of the drawn core (gamux_core configuration) | at least 60 deg | 65.7 deg | 63.0 deg (ff_cold) | met | extracted, bench core |
+| Phase margin, gain stage | at least 60 deg | 66.5 deg | 63.6 deg (ff_cold) | met | extracted, bench stab |
+| Phase margin, buffer over its swing | at least 60 deg | 75.9 deg | 65.0 deg (ff_cold) | met | extracted, bench stab |
+| Phase margin of the drawn core (gamux_core configuration) | at least 60 deg | 66.5 deg | 63.7 deg (ff_cold) | met | extracted, bench core |
 | Bias start-up after a 10 us or 1 ms ramp, also 30 mismatch samples | at most 10 us | 0 us | 0 us (every corner) | met | extracted, bench startup |
 | Least break-before-make gap in the scan | above 0 ns | 1.12 ns | 0.77 ns (ff_cold) | met | extracted, bench scan |
-| Model against transistors, gain-2 bandwidth | at most 10% | 1.07% | 2.11% (ss_hot) | met | model and extracted, bench model |
-| Model's own gain-2 bandwidth (project row) | at least 20 MHz | 30.8 MHz | 22.4 MHz (ss_hot) | met | model, bench model |
-| Model against transistors, 0.1% settling of a full-scale channel change (project row) | at most 20% | 3.7% | 5.6% (ss_hot) | met | model and extracted, bench model |
-| Least bandwidth with the input anywhere from vcm - 0.9 V to vcm + 0.9 V over the gain (project row) | at least 20 MHz | 19.8 MHz | 14.4 MHz (ss_hot, gain 1, vcm - 0.9 V) | open | extracted, bench window |
-| Full-scale channel change at gain 1, settling to 0.1% (project row) | at most 100 ns | 185 ns | 210 ns (ss_cold) | open | extracted, bench change |
-| Supply current target (stretch) | at most 3.0 mA | 1.35 mA | tt only | met | extracted, bench idd |
-| Input noise at gain 4, 1 MHz (stretch) | at most 30 nV/rtHz | 49.6 nV/rtHz | tt only | missed | extracted, bench noise |
-| Handover share of the gain-2 error, 3-sigma over 30 samples (stretch) | within 0.9% | -1.64% to +2.15% | tt only | missed | extracted, bench offset |
-| Gain-1 slope error clear of the handover, 3-sigma over 30 samples (stretch) | within 0.9% | -2.00% to +1.64% | tt only | missed | extracted, bench offset |
+| Model against transistors, gain-2 bandwidth | at most 10% | 1.02% | 2.22% (ss_hot) | met | model and extracted, bench model |
+| Model's own gain-2 bandwidth (project row) | at least 20 MHz | 30.7 MHz | 21.9 MHz (ss_hot) | met | model, bench model |
+| Model against transistors, 0.1% settling of a full-scale channel change (project row) | at most 20% | 3.39% | 4.66% (ss_hot) | met | model and extracted, bench model |
+| Least bandwidth with the input anywhere from vcm - 0.9 V to vcm + 0.9 V over the gain (project row) | at least 20 MHz | 19.7 MHz | 14.3 MHz (ss_hot, gain 1, vcm - 0.9 V) | open | extracted, bench window |
+| Full-scale channel change at gain 1, settling to 0.1% (project row) | at most 100 ns | 184.1 ns | 208.9 ns (ss_cold) | open | extracted, bench change |
+| Supply current target (stretch) | at most 3.0 mA | 1.34 mA | tt only | met | extracted, bench idd |
+| Input noise at gain 4, 1 MHz (stretch) | at most 30 nV/rtHz | 49.3 nV/rtHz | tt only | missed | extracted, bench noise |
+| Handover share of the gain-2 error, 3-sigma over 30 samples (stretch) | within 0.9% | -1.56% to +1.56% | tt only | missed | extracted, bench offset |
+| Gain-1 slope error clear of the handover, 3-sigma over 30 samples (stretch) | within 0.9% | -2.22% to +1.78% | tt only | missed | extracted, bench offset |
 | Sequencer bench against the model, misses | 0 | 0 | tt only | met | model, bench logic |
 | Unknown outputs after reset | 0 | 0 | tt only | met | Icarus, bench logic |
 | Flow: routing violations | 0 | 0 | no corner | met | OpenROAD, bench flow |
@@ -57,7 +57,7 @@ The figures below come from the sign-off run of `.ci/run` (`make check`) on a cl
 
 Start-up reads 0 us because every output is within 2% of its final value before the supply reaches 90% of its end value, where the bench starts its clock.
 
-Both drawn cells are clean in KLayout's and Magic's DRC decks and match their schematics in LVS (`signoff run signoff/gamux_core.toml`). The conveyor is 147.9 x 142.9 um. Block targets of the design that are still missed (the X loop's 120 MHz crossover, the Z range within 0.3 V of the rails at 120 uA, the X-to-Z copy within 0.3% at 120 uA over every gain's full scale, the Z pole at 60 MHz, Y to Z at gain 4 within 1 dB at ss_cold, with the overdrive, offset and gain-4 targets) are listed in `signoff/pending`, each with the attempts recorded in `doc/design_notes.rst`. At the crossings of ss, -40 C with resistors and capacitors low, ff, 3.0 V, 125 C and ff, 3.6 V, -40 C with them high, both loops hold 61.1 degrees or more (gain stage) and 64.4 degrees or more (buffer) with the 18.45 um compensation capacitors and the buffer's 16.5 um MIM (`make crossings`), and the level shifters and the scan work at ss, 3.6 V, -40 C with a 1.60 V core.
+Both drawn cells are clean in KLayout's and Magic's DRC decks and match their schematics in LVS (`signoff run signoff/gamux_core.toml`). The conveyor is 147.9 x 141.8 um. Block targets of the design that are still missed (the X loop's 120 MHz crossover, the Z range within 0.3 V of the rails at 120 uA, the X-to-Z copy within 0.3% at 120 uA over every gain's full scale, the Z pole at 60 MHz, Y to Z at gain 4 within 1 dB at ss_cold, with the overdrive, offset and gain-4 targets) are listed in `signoff/pending`, each with the attempts recorded in `doc/design_notes.rst`. At the crossings of ss, -40 C with resistors and capacitors low, ff, 3.0 V, 125 C and ff, 3.6 V, -40 C with them high, both loops hold 61.9 degrees or more (gain stage) and 66.1 degrees or more (buffer) with the 18.45 um compensation capacitors and the buffer's 16.5 um MIM (`make crossings` on commit 5f3e8ac), and the level shifters and the scan work at ss, 3.6 V, -40 C with a 1.60 V core.
 
 The datasheet (`doc/datasheet.rst`) adds supply rejection, noise, ranges and the model's scan settling and distortion records. The review's block figures (current copy, switch chord resistances, X-pin capacitance, device headroom, Y to Z response, mux on-resistance, vcm current) are printed by `make check` as a table in `build/block_table.md`.
 
