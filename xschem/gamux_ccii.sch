@@ -165,8 +165,8 @@ C {lab_pin.sym} 580 1790 0 1 {name=l290 lab=pbna}
 C {lab_pin.sym} 580 1850 0 1 {name=l291 lab=vbna}
 C {lab_pin.sym} 580 1820 0 1 {name=l292 lab=vdd}
 T {MPBNAC W/L 90/0.5 nf 6} 430 1870 0 0 0.25 0.25 {}
-T {cascode of MPBNA, wide so that MPBNA keeps 45 mV over its saturation voltage} 430 1892 0 0 0.2 0.2 {}
-T {at ss_cold; holds the replica current as vdd moves} 430 1910 0 0 0.2 0.2 {}
+T {cascode of MPBNA, wide so that MPBNA keeps 48 mV over its saturation voltage} 430 1892 0 0 0.2 0.2 {}
+T {at ss_cold, 3.0 V; holds the replica current as vdd moves} 430 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 2080 0 0 {name=MNBPAC L=0.75 W=72 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,8 +176,8 @@ C {lab_pin.sym} 580 2050 0 1 {name=l294 lab=vbpa}
 C {lab_pin.sym} 580 2110 0 1 {name=l295 lab=nbpa}
 C {lab_pin.sym} 580 2080 0 1 {name=l296 lab=vss}
 T {MNBPAC W/L 72/0.75 nf 4} 430 2130 0 0 0.25 0.25 {}
-T {cascode of MNBPA, wide so that MNBPA keeps 50 mV over its saturation voltage} 430 2152 0 0 0.2 0.2 {}
-T {at ss_cold; holds the replica current as vdd moves} 430 2170 0 0 0.2 0.2 {}
+T {cascode of MNBPA, wide so that MNBPA keeps 51 mV over its saturation voltage} 430 2152 0 0 0.2 0.2 {}
+T {at ss_cold, 3.0 V; holds the replica current as vdd moves} 430 2170 0 0 0.2 0.2 {}
 T {Cascode bias} 1060 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 0 0 0 {name=MPBCN L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
