@@ -1363,12 +1363,13 @@ test standby-post-falling {a current that falls with the supply counts as a chan
     file delete -force $folder
 } -result {0 20.0000 20.0000}
 
-test standby-post-missing {a run without its 3.6 V point fails} -body {
+test standby-post-missing {a run without its 3.6 V point fails and prints no figure} -body {
     set folder [partial_case standby_missing $standby {cells.spice standby_corner.op standby_3.0.op standby_3.3.op}]
-    post_failure standby.tcl $folder {*no raw file*standby_3.6.op*}
+    lassign [post_script standby.tcl $folder] status output
+    list $status [string match {*no raw file*standby_3.6.op*} $output] [offset_figures $output]
 } -cleanup {
     file delete -force $folder
-} -result {1 1}
+} -result {1 1 {}}
 
 test standby-post-no-netlist {a run without the netlist that it included fails} -body {
     set folder [partial_case standby_no_netlist $standby {standby_corner.op standby_3.0.op standby_3.3.op standby_3.6.op}]

@@ -8,10 +8,9 @@ measure::run {
     # The gain conveyor's devices, from the netlist that the run included (schematic or extracted)
     set devices [measure::cell_devices [file join $folder cells.spice] gamux_ccii]
 
-    # Whole idle current of the conveyor alone at the corner's own supply
+    # Read every point before printing, so that a failed run prints no figure
     set point [measure::raw_point [file join $folder standby_corner.op]]
-    measure::emit icell_corner_ua [expr {-1e6 * [dict get $point i(vcell)]}]
-
+    set cell(corner) [expr {-[dict get $point i(vcell)]}]
     foreach {supply tag} {3.0 3v0 3.3 3v3 3.6 3v6} {
         set point [measure::raw_point [file join $folder standby_$supply.op]]
         foreach node {vdd vdd_cell} {
@@ -26,19 +25,25 @@ measure::run {
         set mnx($tag) [measure::finger_current $point xbench.xdut.xgain $devices gn vss nx]
         set mpx($tag) [measure::finger_current $point xbench.xdut.xgain $devices gp vdd px]
         set cell($tag) [expr {-[dict get $point i(vcell)]}]
-        measure::emit isb_mnx_${tag}_ua [expr {1e6 * $mnx($tag)}]
-        measure::emit isb_mpx_${tag}_ua [expr {1e6 * $mpx($tag)}]
-        measure::emit icell_${tag}_ua [expr {1e6 * $cell($tag)}]
     }
 
     # Change from 3.0 to 3.6 V of each main, and the larger of the two
     set changes {}
     foreach name {mnx mpx} {
-        set change [expr {100.0 * abs([set ${name}(3v6)] - [set ${name}(3v0)]) / [set ${name}(3v0)]}]
-        measure::emit isb_change_${name}_pct $change
-        lappend changes $name $change
+        set change_$name [expr {100.0 * abs([set ${name}(3v6)] - [set ${name}(3v0)]) / [set ${name}(3v0)]}]
+        lappend changes $name [set change_$name]
     }
     lassign [measure::worst max $changes] change name
+
+    # Whole idle current of the conveyor alone at the corner's own supply, then each supply
+    measure::emit icell_corner_ua [expr {1e6 * $cell(corner)}]
+    foreach tag {3v0 3v3 3v6} {
+        measure::emit isb_mnx_${tag}_ua [expr {1e6 * $mnx($tag)}]
+        measure::emit isb_mpx_${tag}_ua [expr {1e6 * $mpx($tag)}]
+        measure::emit icell_${tag}_ua [expr {1e6 * $cell($tag)}]
+    }
+    measure::emit isb_change_mnx_pct $change_mnx
+    measure::emit isb_change_mpx_pct $change_mpx
     puts "larger change on $name"
     measure::emit isb_change_pct $change
     measure::emit icell_change_pct [expr {100.0 * abs($cell(3v6) - $cell(3v0)) / $cell(3v0)}]
