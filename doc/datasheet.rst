@@ -42,8 +42,10 @@ Pins
 Pin                  Direction  Function
 ===================  =========  ===========================================================
 in0, in1, in2, in3   input      Sensor inputs, 0.3 V to vdd - 0.3 V
-out                  output     Channel output about vcm, into an ADC input of up to
-                                10 kohm ‖ 2 pF returned to vcm
+out                  output     Channel output about vcm, into an ADC input of 10 kohm ‖
+                                2 pF returned to vcm, the load of every figure but the gain-1
+                                overshoot row into 2 pF alone; with a much lighter load (0.5 pF
+                                or none) the gain-1 bandwidth falls under 20 MHz at ss_hot
 sel0, sel1           input      Channel select, static 3.3 V CMOS
 gain0, gain1         input      Gain select, static 3.3 V CMOS
 vcm                  input      Mid-rail reference for R_X, R_Z and the load
@@ -72,8 +74,8 @@ Control pins                   Static 3.3 V CMOS levels, characterized through 1
 
 The control pins are 3.3 V inputs. When they are driven from the 1.8 V core (vccd, 1.6 to
 1.95 V), for example by a scan sequencer, you must pass them through the four-bit level shifter
-gamux_lshift, which is placed beside the channel. A 1.8 V logic high applied directly reads as
-a low at slow process and 3.6 V.
+gamux_lshift, which is placed beside the channel. A 1.60 V core high applied directly reads as a
+low at slow process and 3.6 V.
 
 The characterization corners are these:
 
@@ -165,6 +167,10 @@ says whether a figure comes from the model. Every figure table of this datasheet
 leave a figure out.
 
 .. include:: tables/results.rst
+
+The gain error is the slope between inputs of vcm - 0.3 V and vcm + 0.3 V against the nominal
+gain; taken between the end points of the whole 2.4 Vpp output, it exceeds 2% at gain 2 at
+ss_hot.
 
 Start-up reads 0 us because every bias output is within 2% of its final value before the supply
 reaches 90% of its end value, where the bench starts its clock. The rows that are not met are

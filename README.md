@@ -55,6 +55,8 @@ The figures below come from the sign-off run of `.ci/run` (`make check`) on a cl
 | Flow: slack at the slow corner, 5% derate | at least 0 ns | 0.86 ns | no corner | met | OpenROAD, bench flow |
 | Flow: slack at the fast corner, 5% derate | at least 0 ns | 0.20 ns | no corner | met | OpenROAD, bench flow |
 
+The gain error is the slope between inputs of vcm - 0.3 V and vcm + 0.3 V against the nominal gain; taken between the end points of the whole 2.4 Vpp output, it exceeds 2% at gain 2 at ss_hot.
+
 Start-up reads 0 us because every output is within 2% of its final value before the supply reaches 90% of its end value, where the bench starts its clock.
 
 Both drawn cells are clean in KLayout's and Magic's DRC decks and match their schematics in LVS (`signoff run signoff/gamux_core.toml`). The conveyor is 147.9 x 141.8 um. Block targets of the design that are still missed (the X loop's 120 MHz crossover, the Z range within 0.3 V of the rails at 120 uA, the X-to-Z copy within 0.3% at 120 uA over every gain's full scale, the Z pole at 60 MHz, Y to Z at gain 4 within 1 dB at ss_cold, with the overdrive, offset and gain-4 targets) are listed in `signoff/pending`, each with the attempts recorded in `doc/design_notes.rst`. At the crossings of ss, -40 C with resistors and capacitors low, ff, 3.0 V, 125 C and ff, 3.6 V, -40 C with them high, both loops hold 61.9 degrees or more (gain stage) and 66.1 degrees or more (buffer) with the 18.45 um compensation capacitors and the buffer's 16.5 um MIM (`make crossings` on commit 5f3e8ac), and the level shifters and the scan work at ss, 3.6 V, -40 C with a 1.60 V core.
@@ -66,7 +68,7 @@ The datasheet (`doc/datasheet.rst`) adds supply rejection, noise, ranges and the
 | Pin | Direction | Function |
 |---|---|---|
 | in0, in1, in2, in3 | input | Sensor inputs, 0.3 V to vdd - 0.3 V |
-| out | output | Channel output about vcm, into an ADC input of up to 10 kohm ‖ 2 pF returned to vcm |
+| out | output | Channel output about vcm, into an ADC input of 10 kohm ‖ 2 pF returned to vcm, the load of every figure but the gain-1 overshoot row into 2 pF alone; with a much lighter load (0.5 pF or none) the gain-1 bandwidth falls under 20 MHz at ss_hot |
 | sel0, sel1 | input | Channel select, static 3.3 V CMOS; channel k is selected when sel1:0 = k |
 | gain0, gain1 | input | Gain select, static 3.3 V CMOS: 00 gives 1, 01 gives 2, 1x gives 4 |
 | vcm | input | Mid-rail reference; R_X, R_Z and the load return up to 0.4 mA to it, so its source must stay under 10 ohm up to 100 MHz |
